@@ -1,0 +1,209 @@
+loop_int1 -- loop gain of int1's OTA in its integrator, differential and common mode
+* What: Tian's loop-gain probe (a series voltage and a shunt current injection, two .ac runs
+*   each: Tv = -v(return)/v(forward), Ti = i(into return side)/i(into forward side),
+*   T = (Tv*Ti - 1)/(Tv + Ti + 2)), differential and common mode.
+*   DM break: at the top-plate terminal of each C1 (the cap's own 55 mohm series element,
+*   set open and replaced by the probe), so the OTA keeps all its real loads: C1 to the
+*   virtual ground, Rin1/Rfb1, the reset switch, its own CMFB and the int2 load.
+*   CM break: at the top-plate terminal of the CMFB sense capacitors Cs inside ota_int,
+*   where every path of the CMFB loop passes (output -> Cs -> cmc -> PMOS loads).
+*   Antisymmetric probes on the two sides give the DM loop, equal probes the CM loop.
+* SC CMFB phase during .op/.ac: p1 (p1 high, p2 low): Cs alone senses the outputs while Cr
+*   is refreshed between vbp and vcm.  The DM loop is also run in phase p2 (Cr across Cs)
+*   and pm_deg is the worse of the two; the CM loop is run in p1 only (in p2 Cr would be a
+*   second path around the break).
+* DC point: each output returns to its C1's virtual ground through 1 GH (what the reset
+*   switch does, open at AC); the CMFB's steady state cmc = vbp + (out_cm - vcm) is set by a
+*   bench source through 1 GH into xota.cmc (open at AC).
+* Conditions: xp/xn from a source at AVDD/2 through 1 kohm; yp/yn from an ideal AVDD/2 source
+*   standing in for the S/H OTA's low-impedance output; up/un each load int2's R2 (200 kohm
+*   rppd into a source at AVDD/2 that stands in for int2's virtual ground) plus 20 fF of wire.
+*   ibn: an ideal 5 uA into ibn (stands in for the bias block).  vcm from an AVDD/2 source;
+*   en_hv high, rst_hv low (released), from sources with 0.5 ns edges (static here).
+* Figures: pm_deg, cm_pm_deg (rows pm_int1, pm_int1_cm), gbw_mhz (DM loop crossover, p1),
+*   cm_ugf_mhz, a0_db (OTA DM gain out/in at 10 Hz with its real loads), rst_leak_pa (DC
+*   current at the virtual-ground terminal of one released reset switch, |NMOS| + |PMOS|
+*   drain currents, channel and junctions, with 0.4 V across it, from .op, the worse sign).
+* ibias (default 5 uA) may be set with --at ibias=3u / 7.5u for the bias block's ~0.6x at
+*   slow and ~1.5x at fast.
+* The probes and fixtures reach nets inside the cells by name (sump/sumn, the C's and Cs's
+*   internal node 1 and series element r1, xota.cmc, xota.vbp, the reset devices): a
+*   rename in int1/int2/ota_int must be followed here; schematic runs only.
+* Serves rows pm_int1, pm_int1_cm.  Runs in about 2 s at one corner.
+
+VDD AVDD 0 {vdd}
+VSS VSS 0 0
+Vbsup bsup 0 {vdd}
+.param ibias=5u
+Iref bsup ibn {ibias}
+Vcm vcm 0 {vdd/2}
+Vcmin vcmin 0 {vdd/2}
+Vyy yy 0 {vdd/2}
+Ven en_hv 0 dc {vdd} pwl(0 0 10n 0 10.5n {vdd})
+Vrst rst_hv 0 dc 0 pwl(0 {vdd} 10n {vdd} 10.5n 0)
+Vrstb rst_hvb 0 dc {vdd} pwl(0 0 10n 0 10.5n {vdd})
+* CMFB phases, 2.56 MHz, non-overlapping, 0.5 ns edges (DC values: phase p1)
+Vp1  p1  0 dc {vdd} pulse(0 {vdd} 2n 0.5n 0.5n 180n 390.625n)
+Vp1b p1b 0 dc 0 pulse({vdd} 0 2n 0.5n 0.5n 180n 390.625n)
+Vp2  p2  0 dc 0 pulse(0 {vdd} 197n 0.5n 0.5n 180n 390.625n)
+Vp2b p2b 0 dc {vdd} pulse({vdd} 0 197n 0.5n 0.5n 180n 390.625n)
+
+.include cells/int1.spice
+XDUT AVDD VSS xp xn yp yn up un vcm ibn p1 p1b p2 p2b rst_hv rst_hvb en_hv int1
+
+* sources: x through 1 kohm from AVDD/2, y ideal at AVDD/2
+Rsxp vcmin xp 1k
+Rsxn vcmin xn 1k
+Vyp yp yy 0
+Vyn yn yy 0
+* loads: int2's R2 into its virtual ground, and wire
+XRl2p up vg2 VSS rppd w=2u l=1547.4u b=0
+XRl2n un vg2 VSS rppd w=2u l=1547.4u b=0
+Vvg2 vg2 0 {vdd/2}
+Cwup up 0 20f
+Cwun un 0 20f
+
+* DC fixture: outputs back to their virtual grounds (offset d for the switch-leak check)
+Lfbp up fbp 1e9
+Vofp fbp xdut.sumn dc 0
+Lfbn un fbn 1e9
+Vofn fbn xdut.sump dc 0
+* DC fixture of the CMFB node (follows AVDD when off, where the cell's switch holds cmc)
+Bcm cmref 0 v = v(en_hv) > 1 ? v(xdut.xota.vbp) + 0.5*(v(up)+v(un)) - v(vcm) : v(AVDD)
+Lcm cmref xdut.xota.cmc 1e9
+
+* starting point for the operating point
+.nodeset v(up)={vdd/2} v(un)={vdd/2} v(xdut.xota.x1p)=0.7 v(xdut.xota.x1n)=0.7 v(xdut.xota.cm1)=0.7 v(xdut.xota.tail)={vdd/2+0.7}
+
+* Tian probes.  DM: forward node = OTA input (sump/sumn), return = C1's plate.
+Vzp xdut.sump xdut.xc1n.1 dc 0 ac 0
+Vzn xdut.sumn xdut.xc1p.1 dc 0 ac 0
+Izp 0 xdut.sump dc 0 ac 0
+Izn 0 xdut.sumn dc 0 ac 0
+* CM: forward node = cmc (PMOS load gates), return = each Cs's plate.
+Vzca xdut.xota.cmc xdut.xota.xcsa.1 dc 0 ac 0
+Vzcb xdut.xota.cmc xdut.xota.xcsb.1 dc 0 ac 0
+Izc 0 xdut.xota.cmc dc 0 ac 0
+
+.control
+set noaskquit
+* open the series elements that the probes replace
+alter r.xdut.xc1p.r1 resistance=1e15
+alter r.xdut.xc1n.r1 resistance=1e15
+alter r.xdut.xota.xcsa.r1 resistance=1e15
+alter r.xdut.xota.xcsb.r1 resistance=1e15
+save up un xdut.sump xdut.sumn xdut.xc1n.1 xdut.xota.cmc xdut.xota.xcsa.1 vzp#branch vzca#branch @n.xdut.xmrp_n.nsg13_hv_nmos[ide] @n.xdut.xmrp_p.nsg13_hv_pmos[ide] avdd
+
+op
+let vdd_v = v(avdd)
+set vddv = "$&vdd_v"
+
+* ---- DM, phase p1 ----
+alter Vzp ac = 1
+alter Vzn ac = -1
+ac dec 40 10 1e9
+set pdv = $curplot
+let tv = -v(xdut.xc1n.1)/v(xdut.sump)
+let ota = v(up,un)/v(xdut.sump,xdut.sumn)
+let otadb = db(ota)
+meas ac a0_db find otadb at=10
+alter Vzp ac = 0
+alter Vzn ac = 0
+alter Izp ac = 1
+alter Izn ac = -1
+ac dec 40 10 1e9
+let ir = i(Vzp)
+let ti = ir/(1 - ir)
+let t = ({$pdv}.tv*ti - 1)/({$pdv}.tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac fc1 when tdb=0 fall=1
+meas ac ph1 find tph at=fc1
+let pm1 = 180 + ph1 - 360*ceil(ph1/360)
+let gbw_mhz = fc1/1e6
+print gbw_mhz
+echo "dm p1: pm $&pm1 deg at $&gbw_mhz MHz"
+set pm1v = "$&pm1"
+alter Izp ac = 0
+alter Izn ac = 0
+
+* ---- CM, phase p1 ----
+alter Vzca ac = 1
+alter Vzcb ac = 1
+ac dec 40 10 1e9
+set pcv = $curplot
+let tv = -v(xdut.xota.xcsa.1)/v(xdut.xota.cmc)
+alter Vzca ac = 0
+alter Vzcb ac = 0
+alter Izc ac = 2
+ac dec 40 10 1e9
+let ir = i(Vzca)
+let ti = ir/(1 - ir)
+let t = ({$pcv}.tv*ti - 1)/({$pcv}.tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+let t0db = tdb[0]
+echo "cm p1: loop gain at 10 Hz $&t0db dB"
+meas ac fcc when tdb=0 fall=1
+meas ac phc find tph at=fcc
+let cm_pm_deg = 180 + phc - 360*ceil(phc/360)
+let cm_ugf_mhz = fcc/1e6
+print cm_pm_deg cm_ugf_mhz
+alter Izc ac = 0
+
+* ---- DM, phase p2 ----
+alter Vp1 dc = 0
+alter Vp1b dc = $vddv
+alter Vp2 dc = $vddv
+alter Vp2b dc = 0
+alter Vzp ac = 1
+alter Vzn ac = -1
+ac dec 40 10 1e9
+set pdv2 = $curplot
+let tv = -v(xdut.xc1n.1)/v(xdut.sump)
+alter Vzp ac = 0
+alter Vzn ac = 0
+alter Izp ac = 1
+alter Izn ac = -1
+ac dec 40 10 1e9
+let ir = i(Vzp)
+let ti = ir/(1 - ir)
+let t = ({$pdv2}.tv*ti - 1)/({$pdv2}.tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac fc2 when tdb=0 fall=1
+meas ac ph2 find tph at=fc2
+let pm2 = 180 + ph2 - 360*ceil(ph2/360)
+let fc2m = fc2/1e6
+echo "dm p2: pm $&pm2 deg at $&fc2m MHz"
+let pm_deg = pm2
+if $pm1v < pm2
+  let pm_deg = $pm1v
+end
+print pm_deg
+alter Izp ac = 0
+alter Izn ac = 0
+
+* ---- released reset switch: terminal current with 0.4 V across it ----
+alter Vp1 dc = $vddv
+alter Vp1b dc = 0
+alter Vp2 dc = 0
+alter Vp2b dc = $vddv
+alter Vofp dc = -0.4
+alter Vofn dc = 0.4
+op
+let lk1 = abs(@n.xdut.xmrp_n.nsg13_hv_nmos[ide]) + abs(@n.xdut.xmrp_p.nsg13_hv_pmos[ide])
+let vsw1 = v(up) - v(xdut.sumn)
+echo "switch voltage $&vsw1 V"
+set lk1v = "$&lk1"
+alter Vofp dc = 0.4
+alter Vofn dc = -0.4
+op
+let lk2 = abs(@n.xdut.xmrp_n.nsg13_hv_nmos[ide]) + abs(@n.xdut.xmrp_p.nsg13_hv_pmos[ide])
+let rst_leak_pa = lk2*1e12
+if $lk1v > lk2
+  let rst_leak_pa = $lk1v*1e12
+end
+print rst_leak_pa
+.endc
+.end

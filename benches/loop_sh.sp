@@ -1,0 +1,223 @@
+loop_sh -- loop gain of ota_sh in hold: differential and common-mode phase margin
+* What: .ac loop gain of the sample-and-hold's OTA while set A holds (flip-around with
+*   Cs = 1 pF cap_cmim per side through the hold switches, sizes as in cells/sah.spice;
+*   set B tracking, its open switches loading the input and output nodes).
+* Loads: Rfb1||Rfb2 = 100 kohm rppd per side from yt to vcm; Ro = 8 kohm rppd per side from
+*   yt to the pins; the ADC's 2 pF per side at the pins (connected: CLK low, the heavier case).
+* Differential loop: Middlebrook's double injection (a voltage run and a current run) at the
+*   ota_sh output pins, between the amplifier and yt; T = (Tv*Ti - 1)/(Tv + Ti + 2).
+* Common-mode loop: the CMFB is inside ota_sh (its sense caps sit on the output pins), so it
+*   is probed at its control node xota.cmfb, which only drives a gate: a current is
+*   injected there, and the node's admittance with every neighbour grounded (1 F to ground,
+*   second run) gives the return ratio T = Iinj/(Yself*Vcmfb) - 1.
+* CMFB phase during .ac: static p1 (switched caps on vcm and ibn, the sense caps alone on the
+*   outputs).  The p2 branch of the control loop is kept but not run: with the 1e9 ohm DC
+*   paths its operating point does not converge; an earlier run with 1e9 H paths and no
+*   bleed read p2 within 2 deg of p1 at typ and fast.
+* Operating point: bench-only DC paths (1e9 ohm from ideal sources) define the ota_sh inputs,
+*   which float in hold, and the CMFB node; they act below a few hundred Hz only.
+* Bias: an ideal 5 uA current from AVDD into ibn; vcm from an ideal AVDD/2 source; en_hv high.
+* Figures: pm_deg (differential), cm_pm_deg (common mode), gbw_mhz
+*   (differential unity-loop-gain frequency, same phase as pm_deg).
+* Serves: rows pm_sh (loop_sh.pm_deg >= 60) and pm_sh_cm (loop_sh.cm_pm_deg >= 45).
+* Run time: a few seconds at one corner.
+
+Vdd avdd 0 {vdd}
+Vcm vcm 0 {vdd/2}
+Iref avdd ibn 5u
+Ven en_hv 0 {vdd}
+Vp1 p1 0 {vdd}
+Vp1b p1b 0 0
+Vp2 p2 0 0
+Vp2b p2b 0 {vdd}
+Vhi hi 0 {vdd}
+Vlo lo 0 0
+
+Xota avdd 0 vgp vgn ytpo ytno vcm ibn p1 p1b p2 p2b en_hv ota_sh
+
+* ---- differential probe: voltage sources in series, current sources into the yt side
+Vip ytp ytpo dc 0 ac 0
+Vin ytn ytno dc 0 ac 0
+Iip 0 ytp dc 0 ac 0
+Iin 0 ytn dc 0 ac 0
+
+* ---- set A holding: bottom plate to yt, top plate to the ota_sh input (p side to vgn)
+XCsAp tAp bAp cap_cmim w=25.8u l=25.8u
+XCsAn tAn bAn cap_cmim w=25.8u l=25.8u
+XMhbAp_n bAp hi ytp 0 sg13_hv_nmos w=3u l=0.45u ng=1
+XMhbAp_p bAp lo ytp avdd sg13_hv_pmos w=6u l=0.4u ng=1
+XMhbAn_n bAn hi ytn 0 sg13_hv_nmos w=3u l=0.45u ng=1
+XMhbAn_p bAn lo ytn avdd sg13_hv_pmos w=6u l=0.4u ng=1
+XMhtAp_n tAp hi vgn 0 sg13_hv_nmos w=1u l=0.45u ng=1
+XMhtAp_p tAp lo vgn avdd sg13_hv_pmos w=2u l=0.4u ng=1
+XMhtAn_n tAn hi vgp 0 sg13_hv_nmos w=1u l=0.45u ng=1
+XMhtAn_p tAn lo vgp avdd sg13_hv_pmos w=2u l=0.4u ng=1
+* set A's open tracking switches (to u2 = vcm here, and to vcm)
+XMtbAp_n vcm lo bAp 0 sg13_hv_nmos w=3u l=0.45u ng=1
+XMtbAp_p vcm hi bAp avdd sg13_hv_pmos w=6u l=0.4u ng=1
+XMtbAn_n vcm lo bAn 0 sg13_hv_nmos w=3u l=0.45u ng=1
+XMtbAn_p vcm hi bAn avdd sg13_hv_pmos w=6u l=0.4u ng=1
+XMttAp_n tAp lo vcm 0 sg13_hv_nmos w=1u l=0.45u ng=1
+XMttAp_p tAp hi vcm avdd sg13_hv_pmos w=2u l=0.4u ng=1
+XMttAn_n tAn lo vcm 0 sg13_hv_nmos w=1u l=0.45u ng=1
+XMttAn_p tAn hi vcm avdd sg13_hv_pmos w=2u l=0.4u ng=1
+* ---- set B tracking (plates at vcm through its closed switches), hold switches open
+XCsBp tBp bBp cap_cmim w=25.8u l=25.8u
+XCsBn tBn bBn cap_cmim w=25.8u l=25.8u
+XMtbBp_n vcm hi bBp 0 sg13_hv_nmos w=3u l=0.45u ng=1
+XMtbBp_p vcm lo bBp avdd sg13_hv_pmos w=6u l=0.4u ng=1
+XMtbBn_n vcm hi bBn 0 sg13_hv_nmos w=3u l=0.45u ng=1
+XMtbBn_p vcm lo bBn avdd sg13_hv_pmos w=6u l=0.4u ng=1
+XMttBp_n tBp hi vcm 0 sg13_hv_nmos w=1u l=0.45u ng=1
+XMttBp_p tBp lo vcm avdd sg13_hv_pmos w=2u l=0.4u ng=1
+XMttBn_n tBn hi vcm 0 sg13_hv_nmos w=1u l=0.45u ng=1
+XMttBn_p tBn lo vcm avdd sg13_hv_pmos w=2u l=0.4u ng=1
+XMhbBp_n bBp lo ytp 0 sg13_hv_nmos w=3u l=0.45u ng=1
+XMhbBp_p bBp hi ytp avdd sg13_hv_pmos w=6u l=0.4u ng=1
+XMhbBn_n bBn lo ytn 0 sg13_hv_nmos w=3u l=0.45u ng=1
+XMhbBn_p bBn hi ytn avdd sg13_hv_pmos w=6u l=0.4u ng=1
+XMhtBp_n tBp lo vgn 0 sg13_hv_nmos w=1u l=0.45u ng=1
+XMhtBp_p tBp hi vgn avdd sg13_hv_pmos w=2u l=0.4u ng=1
+XMhtBn_n tBn lo vgp 0 sg13_hv_nmos w=1u l=0.45u ng=1
+XMhtBn_p tBn hi vgp avdd sg13_hv_pmos w=2u l=0.4u ng=1
+* sah's off-state clamps on the ota_sh inputs (open while en_hv is high)
+XMoff_vgp vgp lo vcm 0 sg13_hv_nmos w=1u l=0.45u ng=1
+XMoff_vgn vgn lo vcm 0 sg13_hv_nmos w=1u l=0.45u ng=1
+* ---- sah's estimated wire loads on the nets in the loop
+Cw_vgp vgp 0 5f
+Cw_vgn vgn 0 5f
+Cw_tAp tAp 0 5f
+Cw_tAn tAn 0 5f
+Cw_bAp bAp 0 5f
+Cw_bAn bAn 0 5f
+Cw_ytp ytp 0 5f
+Cw_ytn ytn 0 5f
+Cw_outp outp 0 5f
+Cw_outn outn 0 5f
+
+* ---- loads: Rfb1||Rfb2, Ro and the ADC
+XRfbp ytp vcm 0 rppd w=0.5u l=196.8u b=0
+XRfbn ytn vcm 0 rppd w=0.5u l=196.8u b=0
+XRop ytp outp 0 rppd w=1u l=30.9u b=0
+XRon ytn outn 0 rppd w=1u l=30.9u b=0
+Cadp outp 0 2p
+Cadn outn 0 2p
+
+* ---- operating point only: DC feedback for the hold loop and the CMFB node
+Egp gpdc 0 vol='v(vcm)-0.5*(v(ytp)-v(ytn))'
+Egn gndc 0 vol='v(vcm)+0.5*(v(ytp)-v(ytn))'
+Rgp gpdc vgp 1e9 noisy=0
+Rgn gndc vgn 1e9 noisy=0
+Ecm cmdc 0 vol='v(ibn)+0.5*(v(ytp)+v(ytn))-v(vcm)'
+Rcm cmdc xota.cmfb 1e9 noisy=0
+.nodeset v(ytp)={vdd/2} v(ytn)={vdd/2} v(xota.cmfb)=0.8 v(xota.md)={vdd-1}
++ v(vgp)={vdd/2} v(vgn)={vdd/2} v(xota.x1p)={vdd-0.9} v(xota.x1n)={vdd-0.9} v(xota.tail)={vdd/2-0.8}
+* 1e15 ohm from every node to ground: helps the operating point converge at the slow corner
+.options rshunt=1e15
+
+* ---- CM probe at the CMFB control node; grounding caps for the admittance run
+Icm 0 xota.cmfb dc 0 ac 0
+Cg1 ytpo 0 1e-24
+Cg2 ytno 0 1e-24
+Cg3 xota.md 0 1e-24
+Cg4 xota.cbtp 0 1e-24
+Cg5 xota.cbtn 0 1e-24
+Cg6 ibn 0 1e-24
+Cg7 xota.cbbp 0 1e-24
+Cg8 xota.cbbn 0 1e-24
+
+.control
+set num_threads=1
+op
+let vv = v(avdd)
+set vdd_v = "$&vv"
+set pmw = 1000
+set cmw = 1000
+set gbww = 0
+foreach ph 1
+  if $ph = 2
+    alter Vp1 dc=0
+    alter Vp1b dc=$vdd_v
+    alter Vp2 dc=$vdd_v
+    alter Vp2b dc=0
+  end
+* differential, voltage run
+  alter @Vip[acmag]=0.5
+  alter @Vin[acmag]=0.5
+  alter @Vin[acphase]=180
+  alter @Iip[acmag]=0
+  alter @Iin[acmag]=0
+  ac dec 40 1k 2g
+  let tv = -(v(ytpo)-v(ytno))/(v(ytp)-v(ytn))
+  let tvp = tv
+  set pv = $curplot
+* differential, current run
+  alter @Vip[acmag]=0
+  alter @Vin[acmag]=0
+  alter @Vin[acphase]=0
+  alter @Iip[acmag]=0.5
+  alter @Iin[acmag]=0.5
+  alter @Iin[acphase]=180
+  ac dec 40 1k 2g
+  let iout = 0.5*(-i(vip)+i(vin))
+  let ti = -iout/(iout+0.5)
+  let tvv = {$pv}.tv
+  let t = (tvv*ti-1)/(tvv+ti+2)
+  let tdb = db(t)
+  let tph = 180/pi*ph(t)
+  meas ac f_dm when tdb=0 fall=1
+  meas ac p_dm find tph when tdb=0 fall=1
+  let pm_dm = 180+p_dm
+  echo "phase p$ph: differential unity-loop-gain $&f_dm Hz, margin $&pm_dm deg"
+  if pm_dm < $pmw
+    set pmw = "$&pm_dm"
+    set gbww = "$&f_dm"
+  end
+  alter @Iip[acmag]=0
+  alter @Iin[acmag]=0
+  alter @Iin[acphase]=0
+* common mode: current into cmfb, loop closed
+  alter @Icm[acmag]=1
+  ac dec 40 1k 2g
+  let vn3 = v(xota.cmfb)
+  set pc = $curplot
+* common mode: every neighbour of cmfb grounded, admittance of the node
+  alter Cg1 c=1
+  alter Cg2 c=1
+  alter Cg3 c=1
+  alter Cg6 c=1
+  if $ph = 1
+    alter Cg4 c=1
+    alter Cg5 c=1
+  else
+    alter Cg7 c=1
+    alter Cg8 c=1
+  end
+  ac dec 40 1k 2g
+  let vn4 = v(xota.cmfb)
+  let tc = vn4/{$pc}.vn3 - 1
+  let tcdb = db(tc)
+  let tcph = 180/pi*ph(tc)
+  meas ac f_cm when tcdb=0 fall=1
+  meas ac p_cm find tcph when tcdb=0 fall=1
+  let pm_cm = 180+p_cm
+  echo "phase p$ph: common-mode unity-loop-gain $&f_cm Hz, margin $&pm_cm deg"
+  if pm_cm < $cmw
+    set cmw = "$&pm_cm"
+  end
+  alter Cg1 c=1e-24
+  alter Cg2 c=1e-24
+  alter Cg3 c=1e-24
+  alter Cg4 c=1e-24
+  alter Cg5 c=1e-24
+  alter Cg6 c=1e-24
+  alter Cg7 c=1e-24
+  alter Cg8 c=1e-24
+  alter @Icm[acmag]=0
+end
+let gbw_mhz = $gbww/1e6
+echo "pm_deg = $pmw"
+echo "cm_pm_deg = $cmw"
+echo "gbw_mhz = $&gbw_mhz"
+.endc
+.end
