@@ -2,8 +2,9 @@
 * which set ahi, the 2.54 MHz amplitude, and aref, the 1 kHz amplitude, V peak per side).
 * Run 1: the tone at 2.54 MHz, whose alias lands at fs - 2.54 MHz = 20 kHz. Run 2: the tone at
 * 1 kHz, its phase set so that its zero crossing falls at READY + 65 us, the centre of the
-* 50 us window (DR-11). Each run is 130 us; the window is 128 held samples (one 20 kHz period)
-* from 40 us after READY. design/measure.py alias reads alias_hi.raw, alias_ref.raw and
+* 50 us window (DR-11). Each run is 115 us; the window is 128 held samples (one 20 kHz period)
+* from 40 us after READY. Run 1 keeps the configuration's reltol 1e-4 (DR-3); run 2, a 0.25 V
+* tone, runs at reltol 1e-3. design/measure.py alias reads alias_hi.raw, alias_ref.raw and
 * alias_ref.tzero.
 .param hion=1 refon=0 phdeg=0
 Vavdd AVDD 0 pwl(0 0 0.5u {vdd})
@@ -21,7 +22,7 @@ Vcmn cmn 0 {vdd/2}
 set filetype=binary
 set xtrtol=7
 save v(clk) v(ready) v(dvdd) v(outp) v(outn)
-tran 10n 130u
+tran 5n 115u
 meas tran tready when v(ready)=0.5 rise=1
 write alias_hi.raw v(clk) v(ready) v(dvdd) v(outp) v(outn)
 let tz = tready + 65e-6
@@ -31,6 +32,7 @@ alterparam hion=0
 alterparam refon=1
 alterparam phdeg=$&ph
 reset
-tran 10n 130u
+option reltol=1e-3
+tran 5n 115u
 write alias_ref.raw v(clk) v(ready) v(dvdd) v(outp) v(outn)
 .endc

@@ -7,7 +7,8 @@ selaaf tone bench -- 10 kHz at full scale: held-sample gain, THD, SINAD and kick
 *   0.5 ns edges; OUTP/OUTN loaded by the ADC model (benches/frame.inc).
 * Window: 256 held samples (one 10 kHz period) from 40 us after READY rises; a run whose READY
 *   has not risen gives no value (design/measure.py tone).
-* Run: 180 us of transient.
+* Run: 165 us of transient at reltol 1e-3 (xtrtol 7: ngspice would cut trtol to 1 for the
+*   sequencer's XSPICE devices); 5 ns maximum step.
 .param famp=0.4 ftone=10k
 Vavdd AVDD 0 pwl(0 0 0.5u {vdd})
 Vdvdd DVDD 0 pwl(0 0 0.5u {dvdd})
@@ -18,8 +19,9 @@ Vsrcn srcn 0 sin({vdd/2} {-famp} {ftone} 0 0 0)
 .control
 set filetype=binary
 set xtrtol=7
+option reltol=1e-3
 save v(clk) v(ready) v(dvdd) v(outp) v(outn) v(xdut.ytp) v(xdut.ytn)
-tran 10n 180u
+tran 5n 165u
 write tone.raw v(clk) v(ready) v(dvdd) v(outp) v(outn) v(xdut.ytp) v(xdut.ytn)
 .endc
 .end

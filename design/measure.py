@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Figures of selaaf's whole-circuit benches, from the waveforms a deck wrote.
 
-Held samples are OUTP - OUTN at each rising edge of CLK (its 50% crossing), the instant at
-which the ADC's switch opens. Every window opens 40 us after READY rises; a run in which
+Held samples are OUTP - OUTN at each rising edge of CLK (its 25% crossing, just before the
+ADC's switch opens at 35%). Every window opens 40 us after READY rises; a run in which
 READY never rises, or that ends before its window does, gives no figure: this script then
 says why on stderr and exits non-zero (never a zero figure).
 
@@ -93,10 +93,16 @@ def ready_time(wave):
     return rises[0]
 
 
+def clock_edges(wave):
+    """CLK rising instants: CLK through 25% of DVDD, just before the ADC's track switch opens
+    (at 35%; benches/frame.inc)."""
+    return rising_crossings(wave["time"], signal(wave, "v(clk)"), 0.5 * half_dvdd(wave))
+
+
 def held(wave):
     """(t_n, y_n): CLK rising instants and OUTP - OUTN there."""
     t = wave["time"]
-    clk_edges = rising_crossings(t, signal(wave, "v(clk)"), half_dvdd(wave))
+    clk_edges = clock_edges(wave)
     y = signal(wave, "v(outp)") - signal(wave, "v(outn)")
     return clk_edges, np.interp(clk_edges, t, y)
 
@@ -192,12 +198,12 @@ def dcgain(folder):
     t_n, y_n = held(wave)
     with open(os.path.join(folder, "dcgain.tstep")) as f:
         t_step = float(f.read().split()[-1])
-    count = 26                                # 10 us of samples
+    count = 13                                # 5 us of samples
     start_a = t_ready + SETTLE_S
     if start_a + count * TS_S > t_step:
         raise NoValue(f"READY at {t_ready*1e6:.2f} us leaves no settled +1/2 FS window before the step at {t_step*1e6:.1f} us")
     ta, ya = window(t_n, y_n, start_a, count + 1, "dcgain +1/2 FS")
-    tb, yb = window(t_n, y_n, t_step + 20e-6, count + 1, "dcgain -1/2 FS")
+    tb, yb = window(t_n, y_n, t_step + 15e-6, count + 1, "dcgain -1/2 FS")
     gain = (np.mean(ya[:count]) - np.mean(yb[:count])) / FS_V
     print(f"t_ready_us = {t_ready*1e6:.3f}")
     print(f"gain_db = {20*np.log10(abs(gain)):.4f}")
@@ -257,7 +263,7 @@ def supply(folder):
     off_dvdd = mean_over(marks["off_dvdd_end"] - periods, marks["off_dvdd_end"])
     t_ready = ready_time(wave)
     start = t_ready + 10e-6
-    t_n, _ = held(wave)
+    t_n = clock_edges(wave)
     edges = t_n[t_n >= start][:33]
     if edges.size < 33:
         raise NoValue("the run ends before 32 whole periods after READY + 10 us")

@@ -4,14 +4,15 @@
 // Any later drop of EN or bias_ok restarts it (DR-10). EN resets asynchronously and is
 // released through two flops; bias_ok is synchronised by two flops (it comes from the
 // analog domain through the bias block's down-shift).
-// M_SETTLE: the loop settles to 0.1% in about 10 us after release (wakeup bench, typ,
-// schematic); 32 cycles (12.5 us) cover it.
+// M_SETTLE: the loop's NTF poles at 0.55 settle a step to 0.1% in about 15 samples after
+// release (design/coeffs.py); 16 cycles (6.25 us) cover it, and every window opens 40 us
+// after ready in any case (DR-4).
 `default_nettype none
 `timescale 1ns / 1ps
 
 module seq #(
     parameter int N_RST    = 32,  // cycles of int_rst after bias_ok (architecture: 12.5 us)
-    parameter int M_SETTLE = 32   // cycles from release to ready
+    parameter int M_SETTLE = 16   // cycles from release to ready
 ) (
     input  logic clk,
     input  logic en,

@@ -86,6 +86,15 @@ def test_wakeup_refuses_a_drifting_final_value(tmp_path):
     assert "drift" in done.stderr
 
 
+def test_wakeup_refuses_the_same_error_in_a_200us_run(tmp_path):
+    # The bench runs 200 us: the review's example still drifts by about 0.04% over its last 50 us.
+    settle = lambda t: 0.6 * (1 + 0.01 * np.exp(-np.maximum(t - 1e-6, 0) / 100e-6))
+    write_raw(tmp_path / "wakeup.raw", clock_run(200e-6, settle))
+    done = run("wakeup", tmp_path)
+    assert done.returncode != 0
+    assert "drift" in done.stderr
+
+
 def test_wakeup_long_run_finds_the_true_time(tmp_path):
     settle = lambda t: 0.6 * (1 + 0.01 * np.exp(-np.maximum(t - 1e-6, 0) / 100e-6))
     write_raw(tmp_path / "wakeup.raw", clock_run(1000e-6, settle))

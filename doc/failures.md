@@ -10,3 +10,80 @@ Each failure met while designing: symptom, cause, fix. Newest last.
 - Fix: the bench wrapper benches/rtl/seq_cosim.sv passes one rising edge per 100 ns to the
   sequencer; the release then came at 18.46 us, as in a plain Icarus run of the same stimulus.
   The product RTL is unchanged.
+
+## int1/int2 loop-gain probe read nonsense (benches loop_int1, loop_int2)
+- Symptom: the first Tian runs gave 125 deg and -84 deg of phase margin.
+- Cause: the current ratio of the probe had the wrong sign (-i_r/i_f).
+- Fix: Ti = +i_r/i_f, checked against a Thevenin model of the loop.
+
+## ota_int noise 11.5 uVrms (bench ota_int_ol, typ)
+- Cause: moderately inverted stage-1 loads (gm/Id 13, 36 um^2) dominated the 1/f noise.
+- Fix: long, strongly inverted main loads on the ibn bias plus small common-mode loads: 6.1 uVrms.
+
+## ota_int open-loop fixture sat at a dead operating point
+- Symptom: outputs at 2.44 V with the OTA off.
+- Cause: outputs fed straight back to the inputs made a positive common-mode loop.
+- Fix: a differential-only fixture, .nodesets, DC sweeps that start at 0.
+
+## ota_int phase margin 47 deg at slow, -40 C (bench loop_int1)
+- Cause: the 10 kohm nulling resistor's zero moved the crossover as gm rose in the cold.
+- Fix: Rz = 8 kohm (61.8..67.3 deg over corners).
+
+## ota_sh common-mode feedback had the wrong sign
+- Cause: the stage-1 PMOS loads were driven straight from the passive sense network: positive
+  feedback through two inverting stages.
+- Fix: an NMOS plus PMOS-diode stage in between (three inversions).
+
+## Held value remembered the previous sample (bench sah_edges, typ): gain error -0.09%
+- Cause: the bottom-plate hold switch's signal-dependent charge reached the OTA input through Cs
+  before the top-plate switch opened.
+- Fix: the bottom-plate hold switch takes a copy of hld delayed by two inverters: -0.035%.
+
+## ota_sh locked up in hold at slow
+- Cause: in hold the input common mode follows the output common mode through Cs; a low start
+  drove the output to 0.3 V, where it stayed.
+- Fix: a 5 uA pull-down on each stage-1 output.
+
+## 0.6 um-wide devices stalled the operating point at slow, -40 C (sah, ota_sh)
+- Fix: W >= 1 um for clamps, delay inverters and CMFB switches.
+
+## CMFB switching 1.5 ns before CLK rising cost -0.07% gain at slow (bench sah_edges)
+- Fix in the bench: the p2 -> p1 edge at least 58 ns before CLK rising. clkgen's p1/p2 edges still
+  fall at the CLK edges (open: listed in signoff/pending).
+
+## lvlshift with DVDD absent settled mid-rail and drew 8.5 uA (first version)
+- Cause: the latch nodes were held by leakage only.
+- Fix: a one-sided latch, a keeper on one side and a weak always-on pull-up on the other: out
+  reads 0 without DVDD at every corner, sf and fs.
+
+## bias_ok glitched high before the bias ran
+- Cause: the run node floated while off, and the AVDD-good comparator reads "good" when its
+  mirror carries no current.
+- Fix: run reset while off; "done" from a slowly charged node fed by a small mirror.
+
+## Bias supply sensitivity 4 %/V failed the AVDD-ramp case at fast
+- Cause: drain-induced barrier lowering in the L = 2 um beta-multiplier devices.
+- Fix: L = 8 um on the core and mirrors: 1.1..1.5 %/V.
+
+## AVDD-good tripped at 3.1 V, above the slow corner's 3.0 V
+- Fix: the detector tap at 3/8 of AVDD; trip 2.69..2.74 V rising.
+
+## Whole circuit: no operating point with the supplies up
+- Symptom: gmin and source stepping failed, every node NaN, when a deck started with AVDD and
+  DVDD at their values (also seen on clkgen alone with standard-cell drivers).
+- Cause: the latches of clkgen and the floating sample-and-hold nodes give the operating point no
+  unique solution; with the sample-and-hold removed it converged.
+- Fix: every whole-circuit deck raises AVDD and DVDD from 0 in 0.5 us (power-up), EN at 1 us.
+
+## Whole-circuit runs stopped at 126 ns with 'timestep too small' (dcgain, tone, typ)
+- Cause: the bench's ADC switches were conductances switching over 20 mV of CLK; during the
+  power-up ramp they changed too sharply for the solver.
+- Fix: each switch changes over about 0.2 V of CLK (benches/frame.inc); the failing mismatch
+  sample then ran.
+
+## Held samples jumped by 46 mV at some CLK edges (dcgain, typ, mismatch sample 1)
+- Cause: the bench's ADC track and reset switches were both half on at the CLK crossing (no
+  break before make), so OUTP was pulled toward AVDD/2 through about 200 ohm at the sampling
+  instant.
+- Fix: break before make (track opens at 35% of DVDD, reset closes at 65%), and held samples
+  are read at CLK's 25% crossing.
