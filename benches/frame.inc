@@ -23,6 +23,10 @@
 .include cells/selaaf.spice
 
 .param ts=390.625n
+* 1e12 ohm from every node to ground: without it, runs stopped with 'timestep too small' during
+* the power-up ramp (at 0.12-0.17 us) and once at 18.7 us (doc/failures.md). It adds under
+* 2 nA to the AVDD current (about 500 nodes at <= 3.6 V).
+.options rshunt=1e12
 
 * signal source impedance (instrumentation amplifier output, per side)
 Rsrcp srcp INP 1k

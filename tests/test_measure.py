@@ -76,28 +76,23 @@ def test_tone_clean_sine(tmp_path):
     assert got["thd_db"] < -100
 
 
-def test_wakeup_refuses_a_drifting_final_value(tmp_path):
-    # Second review, case 1: a 1% error decaying with 100 us reaches 0.1% only after 230 us.
-    # A 100 us run would take its last sample as final and print about 75 us.
-    settle = lambda t: 0.6 * (1 + 0.01 * np.exp(-np.maximum(t - 1e-6, 0) / 100e-6))
-    write_raw(tmp_path / "wakeup.raw", clock_run(100e-6, settle))
-    done = run("wakeup", tmp_path)
-    assert done.returncode != 0
-    assert "drift" in done.stderr
+def review_case_1(t):
+    """Second review, case 1: a 1% error decaying with 100 us reaches 0.1% only after 230 us."""
+    return 0.6 * (1 + 0.01 * np.exp(-np.maximum(t - 1e-6, 0) / 100e-6))
 
 
-def test_wakeup_refuses_the_same_error_in_a_200us_run(tmp_path):
-    # The bench runs 200 us: the review's example still drifts by about 0.04% over its last 50 us.
-    settle = lambda t: 0.6 * (1 + 0.01 * np.exp(-np.maximum(t - 1e-6, 0) / 100e-6))
-    write_raw(tmp_path / "wakeup.raw", clock_run(200e-6, settle))
+@pytest.mark.parametrize("t_end", [100e-6, 200e-6])
+def test_wakeup_refuses_a_drifting_final_value(tmp_path, t_end):
+    # A 100 us run would take its last sample as final and print about 75 us; the bench's
+    # 200 us run still drifts by about 0.04% over its last 50 us.
+    write_raw(tmp_path / "wakeup.raw", clock_run(t_end, review_case_1))
     done = run("wakeup", tmp_path)
     assert done.returncode != 0
     assert "drift" in done.stderr
 
 
 def test_wakeup_long_run_finds_the_true_time(tmp_path):
-    settle = lambda t: 0.6 * (1 + 0.01 * np.exp(-np.maximum(t - 1e-6, 0) / 100e-6))
-    write_raw(tmp_path / "wakeup.raw", clock_run(1000e-6, settle))
+    write_raw(tmp_path / "wakeup.raw", clock_run(1000e-6, review_case_1))
     done = run("wakeup", tmp_path)
     assert done.returncode == 0, done.stderr
     assert figures(done.stdout)["t_us"] == pytest.approx(230, abs=3)

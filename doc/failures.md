@@ -87,3 +87,13 @@ Each failure met while designing: symptom, cause, fix. Newest last.
   instant.
 - Fix: break before make (track opens at 35% of DVDD, reset closes at 65%), and held samples
   are read at CLK's 25% crossing.
+
+## Whole-circuit runs still stopped with 'timestep too small' (first sign-off run)
+- Symptom: tone at typ stopped at 0.124 us, wakeup at slow at 0.17 us and at typ, 3.6 V, at
+  18.7 us; alias at slow at 0.17 us ("cause unrecorded").
+- Cause: nodes with almost no conductance to ground during the power-up ramp (the level
+  shifters' and latches' internal nodes, the floating plates of the sample-and-hold); gmin
+  1e-10 and cshunt 1e-17..1e-16 did not help.
+- Fix: `.options rshunt=1e12` in the whole-circuit frame (1e12 ohm from every node to
+  ground, under 2 nA in all): the same decks then ran past those points (tone typ to 1.5 us,
+  wakeup slow to 1.5 us, wakeup typ 3.6 V to 21 us, alias slow to 2 us).
