@@ -3,17 +3,19 @@
 * Schematic figures, bench lvlshift (typ / slow / fast / slow at AVDD 3.6 V = DR-9 corner):
 *   tplh 0.51 / 0.86 / 0.38 / 1.05 ns, tphl 1.29 / 1.78 / 1.17 / 1.77 ns, duty change at 2.56 MHz
 *   +0.20 / +0.24 / +0.20 / +0.18 %; AVDD current with in low 0.002 / 0.00002 / 0.30 / 0.00003 nA,
-*   with in high 297 / 280 / 320 / 426 nA; DVDD absent: out 0 V, outb = AVDD, 0.0012 / 0.00001 /
+*   with in high 297 / 280 / 320 / 426 nA (these figures were measured with the earlier pull-up of
+*   two 0.3/50 um PMOS in series; the single 0.3/20 um device has not been re-measured on this
+*   bench: expect a few uA with in high); DVDD absent: out 0 V, outb = AVDD, 0.0012 / 0.00001 /
 *   0.20 / 0.00002 nA; out 0 V after a DVDD collapse with in high.  Ad-hoc runs of the same deck
 *   at sf and fs (AVDD 3.6 V, DVDD 1.08 V, -40 C, res/cap typ): tplh 0.89 / 0.62 ns, tphl 1.38 /
 *   1.36 ns, DVDD-absent and collapse cases read out = 0.
 * Sized at the DR-9 corner (AVDD 3.6 V, DVDD 1.08 V, -40 C, ss): mn1/mn2 (4 um) write against
 * the long cross-coupled PMOS with about 2x margin in width (fails below 2 um there).
 * DVDD absent (DR-10): in and inb both read 0, so a plain latch would keep any state.  Here the
-* latch is one-sided: xb has a keeper (mk, gate xa) but xa has only a weak pull-up (mw1/mw2,
-* ~0.3 uA, two 50 um PMOS with gates at VSS).  With in low, xa rises and the latch falls to
+* latch is one-sided: xb has a keeper (mk, gate xa) but xa has only a weak pull-up (mw1, a
+* 0.3/20 um PMOS with its gate at VSS).  With in low, xa rises and the latch falls to
 * out = 0, outb = AVDD, at power-up, at a DVDD collapse and in the DC operating point alike.
-* The weak pull-up draws its ~0.3 uA only while in is high (out = 1, an active state); with in
+* The weak pull-up draws its current only while in is high (out = 1, an active state); with in
 * low or DVDD absent the cell draws leakage only.
 .subckt lvlshift AVDD DVDD VSS in out outb
 * input inverter on DVDD (the only DVDD load; inb drives mn2)
@@ -27,9 +29,11 @@ XMP1 xa xb AVDD AVDD sg13_hv_pmos w=0.5u l=1u ng=1
 XMP2 xb xa AVDD AVDD sg13_hv_pmos w=0.5u l=1u ng=1
 * keeper: holds xb low while xa is high, also with DVDD absent (no floating node)
 XMK xb xa VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
-* weak pull-up of xa: ~0.3 uA (typ); sets the default out = 0 when in cannot drive
-XMW1 xw1 VSS AVDD AVDD sg13_hv_pmos w=0.3u l=50u ng=1
-XMW2 xa VSS xw1 AVDD sg13_hv_pmos w=0.3u l=50u ng=1
+* weak pull-up of xa: one long PMOS (w/l = 0.3/20, a few uA, only while in is high); sets the
+* default out = 0 when in cannot drive. (Two 50 um devices in series left their middle node
+* with no DC path: it floated to -9 V during the power-up ramp at slow and stopped the
+* whole-circuit runs, doc/failures.md.)
+XMW1 xa VSS AVDD AVDD sg13_hv_pmos w=0.3u l=20u ng=1
 * output inverters: out from xa (the node mn1 pulls down fast), outb from out
 XMO1 out xa VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMO2 out xa AVDD AVDD sg13_hv_pmos w=2u l=0.4u ng=1

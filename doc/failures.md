@@ -97,3 +97,10 @@ Each failure met while designing: symptom, cause, fix. Newest last.
 - Fix: `.options rshunt=1e12` in the whole-circuit frame (1e12 ohm from every node to
   ground, under 2 nA in all): the same decks then ran past those points (tone typ to 1.5 us,
   wakeup slow to 1.5 us, wakeup typ 3.6 V to 21 us, alias slow to 2 us).
+
+## tone at slow stopped at 0.173 us even with rshunt (second sign-off run)
+- Symptom: 'timestep too small' at 0.173 us (AVDD 1.04 V) in tone at slow; rshunt 1e10 to 1e12
+  did not help; node xlen.xw1 of the level shifter sat at -9 V.
+- Cause: lvlshift's weak pull-up was two 0.3/50 um PMOS in series; their middle node had no DC
+  path and floated to -9 V during the power-up ramp.
+- Fix: one 0.3/20 um PMOS; the same deck then ran past 1.5 us.
