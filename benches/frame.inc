@@ -1,8 +1,9 @@
 * frame.inc -- the frame shared by selaaf's whole-circuit benches (included by each deck).
 * The deck defines the supplies Vavdd (AVDD) and Vdvdd (DVDD), the EN source en_src and the
 * signal sources srcp/srcn (open-circuit voltages of the instrumentation amplifier). Decks raise
-* AVDD and DVDD from 0 in 0.5 us at t = 0 (power-up; EN rises at 1 us): with the supplies
-* already up, the operating point of the whole circuit did not converge (doc/failures.md).
+* AVDD and DVDD from 0 in 2 us at t = 0 (power-up; EN rises at 2.5 us): with the supplies
+* already up the operating point did not converge at fast, and a 0.5 us ramp stopped runs with
+* 'timestep too small' (doc/failures.md).
 * This frame adds:
 *  - the source's 1 kohm per side;
 *  - CLK (2.56 MHz, 50% duty, first rising edge at 100 ns) from a DVDD-level source with 0.5 ns

@@ -9,9 +9,9 @@ selaaf supply bench -- AVDD current: powered down, and active
 *   35 us: DVDD returns (1 us ramp); EN rises at 38 us; active_ma = mean AVDD current over 32
 *   whole clock periods from 10 us after READY. Currents are taken from the transient, after
 *   settling (a failed operating point would hide a latch state).
-* Run: 85 us of transient at reltol 1e-3 (design/measure.py supply).
-Vavdd AVDD 0 pwl(0 0 0.5u {vdd})
-Vdvdd DVDD 0 pwl(0 0 0.5u {dvdd} 20u {dvdd} 21u 0 35u 0 36u {dvdd})
+* Run: 88 us of transient at reltol 1e-3 (design/measure.py supply).
+Vavdd AVDD 0 pwl(0 0 2u {vdd})
+Vdvdd DVDD 0 pwl(0 0 2u {dvdd} 20u {dvdd} 21u 0 35u 0 36u {dvdd})
 Ven en_src 0 pwl(0 0 38u 0 38.0005u {dvdd})
 Vsrcp srcp 0 {vdd/2}
 Vsrcn srcn 0 {vdd/2}
@@ -21,7 +21,7 @@ set filetype=binary
 set xtrtol=7
 option reltol=1e-3
 save v(clk) v(ready) v(dvdd) i(vavdd)
-tran 5n 85u
+tran 5n 88u
 write supply.raw v(clk) v(ready) v(dvdd) i(vavdd)
 echo "off_en_end=20e-6 off_dvdd_end=35e-6 en_rise=38e-6" > supply.times
 .endc

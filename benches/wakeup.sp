@@ -1,7 +1,7 @@
 selaaf wakeup bench -- EN rising to held samples within 0.1% of final, DC input at 3/4 FS
 * Serves the row wakeup (wakeup.t_us, at AVDD 3.0 and 3.6 V at every corner); DR-4, DR-9.
 * Conditions: whole circuit on transistors, AVDD = {vdd}, DVDD = {dvdd}; INP - INN = 0.6 V
-*   (3/4 FS) about AVDD/2 from t = 0 through 1 kohm per side; EN rises at 1 us (0.5 ns edge);
+*   (3/4 FS) about AVDD/2 from t = 0 through 1 kohm per side; EN rises at 2.5 us (0.5 ns edge);
 *   CLK 2.56 MHz; ADC model on OUTP/OUTN.
 * Final value: mean of the held samples over the last 50 us of the run; no value if they drift
 *   by more than 0.02% there (the means of its two 25 us halves), so a run too short to settle
@@ -11,9 +11,9 @@ selaaf wakeup bench -- EN rising to held samples within 0.1% of final, DC input 
 *   first held sample after which all stay within 0.1% of final (design/measure.py wakeup).
 * Run: 200 us of transient at reltol 1e-3, 5 ns maximum step (the CI budget: six runs a
 *   sign-off).
-Vavdd AVDD 0 pwl(0 0 0.5u {vdd})
-Vdvdd DVDD 0 pwl(0 0 0.5u {dvdd})
-Ven en_src 0 pwl(0 0 1u 0 1.0005u {dvdd})
+Vavdd AVDD 0 pwl(0 0 2u {vdd})
+Vdvdd DVDD 0 pwl(0 0 2u {dvdd})
+Ven en_src 0 pwl(0 0 2.5u 0 2.5005u {dvdd})
 Vsrcp srcp 0 {vdd/2+0.3}
 Vsrcn srcn 0 {vdd/2-0.3}
 .include benches/frame.inc

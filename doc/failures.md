@@ -104,3 +104,10 @@ Each failure met while designing: symptom, cause, fix. Newest last.
 - Cause: lvlshift's weak pull-up was two 0.3/50 um PMOS in series; their middle node had no DC
   path and floated to -9 V during the power-up ramp.
 - Fix: one 0.3/20 um PMOS; the same deck then ran past 1.5 us.
+
+## Power-up still stopped runs at 0.1-0.23 us (third sign-off run), or no operating point
+- Symptom: with the 0.5 us supply ramp, tone, wakeup, dcgain and supply runs stopped with
+  'timestep too small' between 0.095 and 0.23 us at every corner; starting with the supplies up
+  instead, the operating point failed at fast (gmin and source stepping).
+- Fix: supplies rise over 2 us and EN at 2.5 us. Twelve of the failing decks (tone at all three
+  corners, wakeup, dcgain mismatch samples, supply, alias) then ran past 3 us.
