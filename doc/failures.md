@@ -111,3 +111,13 @@ Each failure met while designing: symptom, cause, fix. Newest last.
   instead, the operating point failed at fast (gmin and source stepping).
 - Fix: supplies rise over 2 us and EN at 2.5 us. Twelve of the failing decks (tone at all three
   corners, wakeup, dcgain mismatch samples, supply, alias) then ran past 3 us.
+
+## Alias bench: the 1 kHz reference run never saw READY (sign-off run, typ and fast)
+- Symptom: measure.py alias: "READY never rose" in alias_ref.raw, although the first run's READY
+  rose at 23.5 us; at slow the first run (reltol 1e-4) stopped at 0.67 us with 'timestep too
+  small'.
+- Cause: the deck runs two transients with `reset` between them; the sequencer's Icarus process
+  (d_cosim) cannot go back in time, so in the second run it sees no CLK edge and READY stays low.
+- Fix (not yet made): one transient a deck. Either both tones in one run, the 1 kHz reference by
+  the fit at known frequency and phase (its zero crossing at the window centre) and the 20 kHz
+  alias by its own term of the same fit, or two benches. Until then the alias row is pending.

@@ -7,15 +7,15 @@ then on the pending list (signoff/pending) where it is a row, cell or fault.
 
 | id | finding (short) | test or run that covers it | state |
 |---|---|---|---|
-| DR-1 | ADC kickback is an unshaped feedback error | sah takes the feedback at the tap yt before Ro (cells/sah.spice); benches tone and dcgain print the kick area (kick_lin_pct, kick_hd3_db; kick_pos_ppm, kick_neg_ppm at ±½ FS); sah_edges prints it on the block; rows thd, dc_gain | bench built; kick at 0 and ±FS DC not yet printed (tone covers the swing) |
+| DR-1 | ADC kickback is an unshaped feedback error | sah takes the feedback at the tap yt before Ro (cells/sah.spice); benches tone and dcgain print the kick area (kick_lin_pct, kick_hd3_db; kick_pos_ppm, kick_neg_ppm at ±½ FS); sah_edges prints it on the block; rows thd, dc_gain | measured in the sign-off run: tone kick linear −0.011 / −0.012 / −0.013 %, odd (HD3) −95.0 / −95.8 / −101.4 dB (typ / slow / fast); dcgain kick −62 to +60 ppm of FS at ±½ FS; thd met; kick at 0 and ±FS DC not printed separately (tone covers the swing) |
 | DR-2 | int_rst crossed to AVDD with no level shifter | clkgen shifts int_rst (rst_hv/rst_hvb, bench clkgen); int1/int2 reset while rst_hv high or en_hv low; loop_int1 prints rst_leak_pa, the channel current of a released reset switch with 0.4 V across it (0.004 pA typ, 1.65 pA fast, from .op) | block check built; the check inside a wakeup run: not yet |
-| DR-3 | 72 dB alias target cannot meet the 4 dB model agreement | alias bench aimed at 80 dB at reltol 1e-4; alias_floor bench (make alias-floor) records the numerical floor | alias bench built; model_agreement not yet (no model) |
-| DR-4 | wake-up ate the 40 µs settling window | measure.py opens every window 40 µs after READY and gives no value without READY (tests/test_measure.py); tone, alias, dcgain, wakeup print t_ready_us | built |
-| DR-5 | CI run time did not add up | README reports the measured whole-circuit rate and CI wall time; CI prints the sign-off wall time | built |
-| DR-6 | ota_sh hold noise sampled unshaped; .noise cannot close the loop | noise bench: .noise of the pieces at valid operating points, ota_sh hold noise folded by OSR, combined in design/noise.py | see noise row |
+| DR-3 | 72 dB alias target cannot meet the 4 dB model agreement | alias bench aimed at 80 dB at reltol 1e-4; alias_floor bench (make alias-floor) records the numerical floor | bench built but gave no figure (doc/failures.md, signoff/pending); floor not recorded; model_agreement not yet (no model) |
+| DR-4 | wake-up ate the 40 µs settling window | measure.py opens every window 40 µs after READY and gives no value without READY (tests/test_measure.py); tone, alias, dcgain, wakeup print t_ready_us (21–25 µs after EN in the sign-off run) | built |
+| DR-5 | CI run time did not add up | README reports the measured whole-circuit rate (10.4–11.3 min per 100 µs on one core: 4.2–4.5× over the budget) and the sign-off's wall time; CI prints it | measured; budget not met |
+| DR-6 | ota_sh hold noise sampled unshaped; .noise cannot close the loop | noise bench: .noise of the loop in continuous time (int1, int2 on transistors) plus the hold noise at the pins folded by OSR; 23.2 / 20.6 / 25.1 µVrms (hold part 11.2 / 9.7 / 12.5) | met (schematic) |
 | DR-7 | sah had no CMFB clock ports | sah ports p1 p1b p2 p2b (cells/sah.spice); loop_sh cm_pm_deg; function_typ | built |
 | DR-8 | which sampling switch opens first | clkgen bench prints early_ns (top-plate switch first: 2.0 / 1.9 / 2.0 ns typ / slow / fast); sah_edges prints the held error at 0 and ±FS and its even part (even_mv < 0.01 mV at every corner) | built |
-| DR-9 | level shifters sized at the wrong corner | lvlshift sized at AVDD 3.6 V, DVDD 1.08 V, −40 °C, ss (make lvlshift-dr9); wakeup row at vdd 3.0 and 3.6 | built; sf corner not yet run |
+| DR-9 | level shifters sized at the wrong corner | lvlshift sized at AVDD 3.6 V, DVDD 1.08 V, −40 °C, ss (make lvlshift-dr9: 1.05 / 1.77 ns, before the pull-up change); sf and fs by hand; wakeup row at vdd 3.0 and 3.6 met at every corner in the sign-off run | built |
 | DR-10 | cross-supply states had no safe default | lvlshift reads off without DVDD (lvlshift bench out_nodvdd_v); AVDD-good in bias_ok (bias bench trip points); supply.off_ua is the worst of EN low and DVDD absent; startup bench's 1 ms AVDD ramp; seq resets while EN or bias_ok is low | built; the logic bench dropping bias_ok mid-run: not yet (issue 3) |
 | DR-11 | the 1 kHz reference had no DFT bin | alias bench fits the 1 kHz reference at known frequency and phase, zero crossing at the window centre; prints ref_fit_residual_uv | built |
 | R2-1 | the wake-up run ended at the 100 µs limit, so it could not report a miss | wakeup bench runs 200 µs (not the suggested 300 µs: six runs a sign-off must fit CI's time); final = mean of the last 50 µs; no value if the means of its two 25 µs halves differ by more than 0.02%; tests/test_measure.py plants the case (1% error decaying with 100 µs: 100 µs and 200 µs runs give no value, a 1 ms run gives 230 µs) | fixed |
