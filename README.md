@@ -93,7 +93,10 @@ core, and the whole CI under 25 minutes on 8 cores. Neither is met:
   the other; the kit's MOS models carry internal gate nodes whose fast edges bound the step.
   ngspice also cuts trtol to 1 when XSPICE devices (the sequencer's d_cosim) are present; the
   decks restore 7 (`set xtrtol=7`), which halved the time points.
-- CI: CI_WALL_TEXT
+- CI: the sign-off run of this commit's circuits by hand took 81 minutes on 8 cores (17:53 to
+  19:14), with the alias run at typ stopped by hand after it hung (its limit is 90 minutes, so
+  CI can take about 91 minutes): **3.3 times the 25-minute budget**. Whole-circuit runs are
+  38 of its runs; the dcgain bench's 15 mismatch runs and the six wake-up runs dominate.
 
 
 ## Set up and run
