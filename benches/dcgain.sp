@@ -20,9 +20,9 @@ Vsrcn srcn 0 pwl(0 {vdd/2-0.2} {tstep} {vdd/2-0.2} {tstep+0.5n} {vdd/2+0.2})
 set filetype=binary
 set xtrtol=7
 option reltol=1e-3
-save v(clk) v(ready) v(dvdd) v(outp) v(outn) v(xdut.ytp) v(xdut.ytn)
+save v(clk) v(ready) v(dvdd) v(adcp) v(adcn) v(outp) v(outn) v(xdut.ytp) v(xdut.ytn)
 tran 5n 97u
-write dcgain.raw v(clk) v(ready) v(dvdd) v(outp) v(outn) v(xdut.ytp) v(xdut.ytn)
+write dcgain.raw v(clk) v(ready) v(dvdd) v(adcp) v(adcn) v(outp) v(outn) v(xdut.ytp) v(xdut.ytn)
 echo "tstep = 74e-6" > dcgain.tstep
 .endc
 .end

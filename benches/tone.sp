@@ -20,8 +20,8 @@ Vsrcn srcn 0 sin({vdd/2} {-famp} {ftone} 0 0 0)
 set filetype=binary
 set xtrtol=7
 option reltol=1e-3
-save v(clk) v(ready) v(dvdd) v(outp) v(outn) v(xdut.ytp) v(xdut.ytn)
+save v(clk) v(ready) v(dvdd) v(adcp) v(adcn) v(outp) v(outn) v(xdut.ytp) v(xdut.ytn)
 tran 5n 170u
-write tone.raw v(clk) v(ready) v(dvdd) v(outp) v(outn) v(xdut.ytp) v(xdut.ytn)
+write tone.raw v(clk) v(ready) v(dvdd) v(adcp) v(adcn) v(outp) v(outn) v(xdut.ytp) v(xdut.ytn)
 .endc
 .end

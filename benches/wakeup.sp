@@ -21,8 +21,8 @@ Vsrcn srcn 0 {vdd/2-0.3}
 set filetype=binary
 set xtrtol=7
 option reltol=1e-3
-save v(clk) v(ready) v(dvdd) v(en) v(outp) v(outn)
+save v(clk) v(ready) v(dvdd) v(en) v(adcp) v(adcn) v(outp) v(outn)
 tran 5n 200u
-write wakeup.raw v(clk) v(ready) v(dvdd) v(en) v(outp) v(outn)
+write wakeup.raw v(clk) v(ready) v(dvdd) v(en) v(adcp) v(adcn) v(outp) v(outn)
 .endc
 .end

@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
 """Figures of selaaf's whole-circuit benches, from the waveforms a deck wrote.
 
-Held samples are OUTP - OUTN at each rising edge of CLK (its 25% crossing, just before the
-ADC's switch opens at 35%). Every window opens 40 us after READY rises; a run in which
-READY never rises, or that ends before its window does, gives no figure: this script then
-says why on stderr and exits non-zero (never a zero figure).
+Held samples are what the ADC holds: the differential voltage on its sampling capacitors
+1 ns after CLK rises through half of DVDD, after the ADC's track switch has opened and before
+its reset switch closes, 2 ns after CLK rises (benches/frame.inc). Every window opens 40 us after READY rises; a run in
+which READY never rises, or that ends before its window does, gives no figure: this script
+then says why on stderr and exits non-zero (never a zero figure).
 
 Usage: python3 design/measure.py BENCH [FOLDER]
-  BENCH is tone, alias, dcgain, wakeup or supply; FOLDER holds the deck's .raw files
+  BENCH is tone, alias, alias_floor, dcgain, wakeup or supply; FOLDER holds the deck's files
   (default: $SIGNOFF_DIR, where signoff runs the deck).
 Prints each figure once as 'name = value'.
 """
@@ -20,6 +21,7 @@ FS_HZ = 2.56e6
 TS_S = 1.0 / FS_HZ
 FS_V = 0.8                  # full scale, V peak differential
 SETTLE_S = 40e-6            # window opens this long after READY
+HOLD_READ_S = 1e-9          # held sample read this long after CLK rises
 
 
 class NoValue(Exception):
@@ -93,18 +95,18 @@ def ready_time(wave):
     return rises[0]
 
 
-def clock_edges(wave):
-    """CLK rising instants: CLK through 25% of DVDD, just before the ADC's track switch opens
-    (at 35%; benches/frame.inc)."""
-    return rising_crossings(wave["time"], signal(wave, "v(clk)"), 0.5 * half_dvdd(wave))
+def clock_edges(wave, share=0.5):
+    """CLK rising instants: CLK through share of DVDD."""
+    return rising_crossings(wave["time"], signal(wave, "v(clk)"), 2 * share * half_dvdd(wave))
 
 
 def held(wave):
-    """(t_n, y_n): CLK rising instants and OUTP - OUTN there."""
+    """(t_n, y_n): CLK rising instants and the ADC's held differential voltage, read inside
+    its hold (DR-23)."""
     t = wave["time"]
     clk_edges = clock_edges(wave)
-    y = signal(wave, "v(outp)") - signal(wave, "v(outn)")
-    return clk_edges, np.interp(clk_edges, t, y)
+    y = signal(wave, "v(adcp)") - signal(wave, "v(adcn)")
+    return clk_edges, np.interp(clk_edges + HOLD_READ_S, t, y)
 
 
 def window(t_n, y_n, start_s, count, what):
@@ -160,35 +162,76 @@ def tone(folder):
     print(f"kick_hd3_db = {20*np.log10(abs(kick_spec[3]) / fund + 1e-30):.2f}")
 
 
-def fit_amplitude(t, y, f_hz, t_zero):
-    """Least-squares amplitude of a sine of known frequency with its zero crossing at t_zero,
-    plus an offset (DR-11). Returns (amplitude, rms residual)."""
-    basis = np.column_stack([np.ones_like(t), np.sin(2 * np.pi * f_hz * (t - t_zero))])
+def side_values(folder, name):
+    """name = value lines that a deck wrote beside its rawfile."""
+    values = {}
+    with open(os.path.join(folder, name)) as f:
+        for line in f:
+            if "=" in line:
+                key, value = line.split("=", 1)
+                values[key.strip()] = float(value)
+    return values
+
+
+def tone_amplitude(t, v, f_hz, start_s, stop_s):
+    """Amplitude of a sine of known frequency in a continuous waveform, by least squares
+    over [start_s, stop_s] on a uniform grid, beside a slow offset, slope and bow."""
+    grid = np.linspace(start_s, stop_s, 20000)
+    vv = np.interp(grid, t, v)
+    w = 2 * np.pi * f_hz * grid
+    x = (grid - grid.mean()) / (stop_s - start_s)
+    basis = np.column_stack([np.ones_like(grid), x, x ** 2, np.sin(w), np.cos(w)])
+    coef, *_ = np.linalg.lstsq(basis, vv, rcond=None)
+    return float(np.hypot(coef[3], coef[4]))
+
+
+def alias_fit(t, y, t_zero):
+    """One least-squares fit of the held samples: offset, the 1 kHz reference at its known
+    phase (zero crossing at t_zero, DR-11) and in quadrature, and the 20 kHz alias in sine and
+    cosine. Returns (reference in phase, reference in quadrature, alias amplitude, rms residual)."""
+    w_ref = 2 * np.pi * 1e3 * (t - t_zero)
+    w_alias = 2 * np.pi * (FS_HZ - 2.54e6) * (t - t[0])
+    basis = np.column_stack([np.ones_like(t), np.sin(w_ref), np.cos(w_ref),
+                             np.sin(w_alias), np.cos(w_alias)])
     coef, *_ = np.linalg.lstsq(basis, y, rcond=None)
     residual = y - basis @ coef
-    return abs(coef[1]), np.sqrt(np.mean(residual ** 2))
+    return coef[1], coef[2], float(np.hypot(coef[3], coef[4])), float(np.sqrt(np.mean(residual ** 2)))
 
 
-def alias(folder):
-    """2.54 MHz tone (alias at 20 kHz) against the same tone at 1 kHz."""
+def alias(folder, floor=False):
+    """The 2.54 MHz tone (alias at 20 kHz) against the 1 kHz reference, both in one run."""
     n = 128                                   # one 20 kHz alias period
-    hi = read_raw(os.path.join(folder, "alias_hi.raw"))
-    t_ready = ready_time(hi)
-    t_n, y_n = held(hi)
-    _, yw = window(t_n, y_n, t_ready + SETTLE_S, n, "alias 2.54 MHz")
-    a_alias = abs(np.fft.rfft(yw)[1]) / (n / 2)
-    ref = read_raw(os.path.join(folder, "alias_ref.raw"))
-    t_ready_ref = ready_time(ref)
-    t_n, y_n = held(ref)
-    tw, yw = window(t_n, y_n, t_ready_ref + SETTLE_S, n, "alias 1 kHz")
-    with open(os.path.join(folder, "alias_ref.tzero")) as f:
-        t_zero = float(f.read().split()[-1])
-    a_ref, resid = fit_amplitude(tw, yw, 1e3, t_zero)
+    wave = read_raw(os.path.join(folder, "alias.raw"))
+    side = side_values(folder, "alias.side")
+    t_ready = ready_time(wave)
+    t_n, y_n = held(wave)
+    tw, yw = window(t_n, y_n, t_ready + SETTLE_S, n, "alias")
+    ref, ref_quad, a_alias, resid = alias_fit(tw, yw, side["tzero"])
+    t = wave["time"]
+    pins = signal(wave, "v(inp)") - signal(wave, "v(inn)")
+    tone_at_pins = tone_amplitude(t, pins, 2.54e6, tw[0], tw[-1])
     print(f"t_ready_us = {t_ready*1e6:.3f}")
+    print(f"ref_mv = {ref*1e3:.4f}")
+    print(f"ref_quad_mv = {ref_quad*1e3:.4f}")
+    print(f"tone_at_pins_mv = {tone_at_pins*1e3:.3f}")
     print(f"alias_uv = {a_alias*1e6:.3f}")
-    print(f"ref_mv = {a_ref*1e3:.4f}")
-    print(f"ref_fit_residual_uv = {resid*1e6:.3f}")
-    print(f"rejection_db = {20*np.log10(a_ref / a_alias):.2f}")
+    print(f"fit_residual_uv = {resid*1e6:.3f}")
+    source = 2 * 0.125                        # differential peak of either tone
+    if not abs(20 * np.log10(max(ref, 1e-30) / source)) <= 1:
+        raise NoValue(f"the 1 kHz reference reads {ref*1e3:.3f} mV in phase, not within 1 dB of {source*1e3:.0f} mV")
+    if floor:
+        if side["tone_v"] != 0 or tone_at_pins > 1e-3 * source:
+            raise NoValue(f"the floor run has a 2.54 MHz tone ({tone_at_pins*1e3:.3f} mV at the pins)")
+    else:
+        if side["tone_v"] != source or not abs(20 * np.log10(max(tone_at_pins, 1e-30) / source)) <= 1:
+            raise NoValue(f"the 2.54 MHz tone reads {tone_at_pins*1e3:.3f} mV at the pins, not within 1 dB of {source*1e3:.0f} mV")
+    if not (np.isfinite(a_alias) and a_alias > 0):
+        raise NoValue(f"alias amplitude {a_alias!r} is not a figure")
+    print(f"rejection_db = {20*np.log10(ref / a_alias):.2f}")
+
+
+def alias_floor(folder):
+    alias(folder, floor=True)
 
 
 def dcgain(folder):
@@ -275,7 +318,7 @@ def supply(folder):
     print(f"active_ma = {active*1e3:.4f}")
 
 
-BENCHES = {"tone": tone, "alias": alias, "dcgain": dcgain, "wakeup": wakeup, "supply": supply}
+BENCHES = {"tone": tone, "alias": alias, "alias_floor": alias_floor, "dcgain": dcgain, "wakeup": wakeup, "supply": supply}
 
 
 def main(argv):

@@ -1,7 +1,8 @@
 """Tests of design/measure.py on waveforms written here (ngspice binary rawfiles made by the
 test itself): a run without READY, or too short for its window, gives no figure and a
 non-zero exit; the wake-up figure refuses a run whose final value still drifts (second
-review, case 1); a clean run gives the expected figures."""
+review, case 1); a clean run gives the expected figures; the alias figure reads a planted
+alias beside its reference and refuses a dead or toneless run."""
 import os
 import subprocess
 import sys
@@ -26,22 +27,40 @@ def write_raw(path, vectors):
         f.write(np.column_stack([vectors[k] for k in names]).astype("<f8").tobytes())
 
 
-def clock_run(t_end, held_of_t, t_ready=20e-6, t_en=1e-6):
+def clock_run(t_end, held_of_t, t_ready=20e-6, t_en=1e-6, pins_of_t=None, grid_s=None):
     """Waveforms of a run: CLK with 0.5 ns edges, READY rising at t_ready (or never, if None),
-    and OUTP - OUTN equal to held_of_t(t_edge) from each rising edge on."""
+    OUTP - OUTN equal to held_of_t(t_edge - TS) from each rising edge on, and the ADC's
+    capacitors tracking OUTP - OUTN while CLK is low, holding for 2 ns after CLK rises
+    through half of DVDD and reset to AVDD/2 for the rest of the time CLK is high. pins_of_t gives INP - INN on
+    a grid of grid_s."""
     edges = np.arange(100e-9, t_end, TS)
-    t = np.sort(np.concatenate([edges - 0.25e-9, edges + 0.25e-9, edges + TS / 2 - 0.25e-9,
-                                edges + TS / 2 + 0.25e-9, [0.0, t_end]]))
-    phase = np.mod(t - 100e-9 + 0.25e-9, TS)
-    clk = np.where(phase < TS / 2, DVDD, 0.0)
-    clk[t < 100e-9 - 0.25e-9] = 0.0
+    falls = edges + TS / 2
+    marks = [edges - 0.25e-9, edges, edges + 0.25e-9, edges + 1e-9, edges + 2e-9, edges + 2.25e-9,
+             falls - 0.25e-9, falls + 0.25e-9, [0.0, t_end]]
+    if grid_s:
+        marks.append(np.arange(0.0, t_end, grid_s))
+    t = np.unique(np.concatenate(marks))
+    t = t[t <= t_end]
     k = np.searchsorted(edges, t, side="right") - 1
+    since = t - edges[np.maximum(k, 0)]
+    rise = np.clip((since + 0.25e-9) / 0.5e-9, 0, 1)
+    fall = np.clip((since - TS / 2 + 0.25e-9) / 0.5e-9, 0, 1)
+    clk = DVDD * np.where(since < TS / 2 - 0.25e-9, rise, 1 - fall)
+    # the next edge's rising ramp starts 0.25 ns before it
+    ahead = np.searchsorted(edges, t + 0.25e-9, side="right") - 1
+    clk = np.where(ahead > k, DVDD * (t - (edges[np.minimum(ahead, edges.size - 1)] - 0.25e-9)) / 0.5e-9, clk)
+    clk[(k < 0) & (ahead < 0)] = 0.0
     y = np.where(k >= 0, held_of_t(edges[np.maximum(k, 0)] - TS), 0.0)
+    y_before = np.where(k >= 1, held_of_t(edges[np.maximum(k - 1, 0)] - TS), 0.0)
+    adc = np.where((k >= 0) & (since <= 2e-9), y_before, np.where((k >= 0) & (since < TS / 2 + 0.25e-9), 0.0, y))
     ready = np.zeros_like(t) if t_ready is None else np.where(t > t_ready, DVDD, 0.0)
     en = np.where(t > t_en, DVDD, 0.0)
+    pins = pins_of_t(t) if pins_of_t else np.zeros_like(t)
     return {"time": t, "v(clk)": clk, "v(ready)": ready, "v(dvdd)": np.full_like(t, DVDD),
-            "v(en)": en, "v(outp)": 1.65 + y / 2, "v(outn)": 1.65 - y / 2,
-            "v(xdut.ytp)": 1.65 + y / 2, "v(xdut.ytn)": 1.65 - y / 2}
+            "v(en)": en, "v(adcp)": 1.65 + adc / 2, "v(adcn)": 1.65 - adc / 2,
+            "v(outp)": 1.65 + y / 2, "v(outn)": 1.65 - y / 2,
+            "v(xdut.ytp)": 1.65 + y / 2, "v(xdut.ytn)": 1.65 - y / 2,
+            "v(inp)": 1.65 + pins / 2, "v(inn)": 1.65 - pins / 2}
 
 
 def run(bench, folder):
@@ -96,3 +115,76 @@ def test_wakeup_long_run_finds_the_true_time(tmp_path):
     done = run("wakeup", tmp_path)
     assert done.returncode == 0, done.stderr
     assert figures(done.stdout)["t_us"] == pytest.approx(230, abs=3)
+
+
+# ---- alias: the 2.54 MHz tone's 20 kHz alias and the 1 kHz reference in one run ----------
+
+T_ZERO = 90e-6
+SOURCE = 0.25
+
+
+def alias_run(tmp_path, alias_v, ref_v=0.99 * SOURCE, ref_delay_s=0.0, tone_v=SOURCE, side_tone=SOURCE):
+    def held_of_t(t):
+        return (ref_v * np.sin(2 * np.pi * 1e3 * (t - T_ZERO - ref_delay_s))
+                + alias_v * np.sin(2 * np.pi * 20e3 * t + 0.7) + 2e-3)
+
+    def pins_of_t(t):
+        return tone_v * np.sin(2 * np.pi * 2.54e6 * t) + SOURCE * np.sin(2 * np.pi * 1e3 * (t - T_ZERO))
+
+    write_raw(tmp_path / "alias.raw", clock_run(125e-6, held_of_t, t_ready=25e-6, pins_of_t=pins_of_t, grid_s=20e-9))
+    (tmp_path / "alias.side").write_text(f"tzero = {T_ZERO}\ntone_v = {side_tone}\n")
+
+
+@pytest.mark.parametrize("rejection_db", [66.0, 84.0, 100.0])
+def test_alias_reads_a_planted_alias(tmp_path, rejection_db):
+    print(f"planting an alias {rejection_db} dB below a 1 kHz reference delayed by 1 us")
+    alias_run(tmp_path, 0.99 * SOURCE * 10 ** (-rejection_db / 20), ref_delay_s=1e-6)
+    done = run("alias", tmp_path)
+    assert done.returncode == 0, done.stderr
+    got = figures(done.stdout)
+    assert got["rejection_db"] == pytest.approx(rejection_db, abs=0.05)
+    assert got["ref_mv"] == pytest.approx(247.5, rel=1e-3)
+
+
+def test_alias_refuses_a_dead_run(tmp_path):
+    alias_run(tmp_path, 0.0, ref_v=0.0)
+    done = run("alias", tmp_path)
+    assert done.returncode != 0
+    assert "reference" in done.stderr
+    assert "rejection_db" not in done.stdout
+
+
+def test_alias_refuses_an_inverted_reference(tmp_path):
+    alias_run(tmp_path, 1e-5, ref_v=-0.99 * SOURCE)
+    done = run("alias", tmp_path)
+    assert done.returncode != 0
+    assert "rejection_db" not in done.stdout
+
+
+def test_alias_refuses_a_run_without_its_tone(tmp_path):
+    alias_run(tmp_path, 1e-9, tone_v=0.0)
+    done = run("alias", tmp_path)
+    assert done.returncode != 0
+    assert "2.54 MHz" in done.stderr
+
+
+def test_alias_floor_refuses_a_run_with_the_tone(tmp_path):
+    alias_run(tmp_path, 1e-5)
+    done = run("alias_floor", tmp_path)
+    assert done.returncode != 0
+    assert "floor" in done.stderr
+
+
+def test_alias_floor_reads_without_the_tone(tmp_path):
+    alias_run(tmp_path, 0.99 * SOURCE * 10 ** (-110 / 20), tone_v=0.0, side_tone=0.0)
+    done = run("alias_floor", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["rejection_db"] == pytest.approx(110, abs=0.1)
+
+
+def test_alias_without_its_side_file_gives_no_value(tmp_path):
+    alias_run(tmp_path, 1e-5)
+    (tmp_path / "alias.side").unlink()
+    done = run("alias", tmp_path)
+    assert done.returncode != 0
+    assert "rejection_db" not in done.stdout

@@ -1,0 +1,31 @@
+* alias_run -- one transient of the alias benches
+* ahi is the 2.54 MHz amplitude per side (alias.sp 0.125 V, alias_floor.sp 0); the 1 kHz
+* reference of the same amplitude runs in the same transient, because d_cosim cannot restart
+* for a second one. design/measure.py separates the two by a least-squares fit at their known
+* frequencies: the 20 kHz alias of the 2.54 MHz tone, and the reference at its known phase.
+.param aref=0.125 tzero=90u
+.csparam tzero={tzero}
+.csparam tone_v={2*ahi}
+Vavdd AVDD 0 pwl(0 0 2u {vdd})
+Vdvdd DVDD 0 pwl(0 0 2u {dvdd})
+Ven en_src 0 pwl(0 0 2.5u 0 2.5005u {dvdd})
+
+* each side: AVDD/2, the 2.54 MHz tone, the 1 kHz reference rising through zero at tzero
+Vhip srcp hip sin(0 {ahi} 2.54e6 0 0 0)
+Vrefp hip cmp sin(0 {aref} 1e3 0 0 {-360*1e3*tzero})
+Vcmp cmp 0 {vdd/2}
+Vhin srcn hin sin(0 {-ahi} 2.54e6 0 0 0)
+Vrefn hin cmn sin(0 {-aref} 1e3 0 0 {-360*1e3*tzero})
+Vcmn cmn 0 {vdd/2}
+.include benches/frame.inc
+
+.control
+set filetype=binary
+set xtrtol=7
+option reltol=1e-3
+save v(clk) v(ready) v(dvdd) v(adcp) v(adcn) v(inp) v(inn)
+tran 5n 125u
+write alias.raw v(clk) v(ready) v(dvdd) v(adcp) v(adcn) v(inp) v(inn)
+echo "tzero = $&tzero" > alias.side
+echo "tone_v = $&tone_v" >> alias.side
+.endc
