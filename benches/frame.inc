@@ -10,12 +10,10 @@
 *    edges through 100 ohm, and EN from a DVDD-level source through a kit standard cell on DVDD;
 *  - the ADC's sampling capacitor, 2 pF per side, connected to OUTP/OUTN while CLK is low and
 *    reset to AVDD/2 while CLK is high, break before make: the track switch opens as CLK rises
-*    through 35% of DVDD; the reset switch closes on the ADC's own phase adc_rst, 2 ns after
-*    CLK rises, and opens as CLK falls, before the track switch closes. The capacitor holds its
-*    sample for those 2 ns, where design/measure.py reads it (the ADC is outside the macro: its
+*    through 35% of DVDD, the reset switch closes above 65% (the ADC is outside the macro: its
 *    switches are behavioural conductances, 100 ohm on, 1e12 ohm off, each changing over about
-*    0.2 V of its phase; sharper ones stopped runs with 'timestep too small' during power-up,
-*    and overlapping ones pulled OUTP toward AVDD/2 at the sampling instant: doc/failures.md);
+*    0.2 V of CLK; sharper ones stopped runs with 'timestep too small' during power-up, and
+*    overlapping ones pulled OUTP toward AVDD/2 at the sampling instant: doc/failures.md);
 *  - the wake-up sequencer rtl/seq.sv in Icarus through d_cosim (built by `make rtl` into
 *    build/rtl/seq_cosim.vvp), its inputs and outputs at DVDD level through bridges;
 *  - selaaf itself.
@@ -44,12 +42,11 @@ Cw_en EN 0 20f
 Cw_ready READY 0 20f
 
 * ADC sampling capacitors
-Vadc_rst adc_rst 0 pulse(0 {dvdd} 101.75n 0.5n 0.5n {ts/2-2.5n} {ts})
 Vadc_cm adc_cm 0 {vdd/2}
 Badc_tp OUTP adcp I = (V(OUTP)-V(adcp)) * (1e-12 + 1e-2/(1 + exp((V(CLK)-0.35*V(DVDD))/0.04)))
 Badc_tn OUTN adcn I = (V(OUTN)-V(adcn)) * (1e-12 + 1e-2/(1 + exp((V(CLK)-0.35*V(DVDD))/0.04)))
-Badc_rp adcp adc_cm I = (V(adcp)-V(adc_cm)) * (1e-12 + 1e-2/(1 + exp(-(V(adc_rst)-0.65*V(DVDD))/0.04)))
-Badc_rn adcn adc_cm I = (V(adcn)-V(adc_cm)) * (1e-12 + 1e-2/(1 + exp(-(V(adc_rst)-0.65*V(DVDD))/0.04)))
+Badc_rp adcp adc_cm I = (V(adcp)-V(adc_cm)) * (1e-12 + 1e-2/(1 + exp(-(V(CLK)-0.65*V(DVDD))/0.04)))
+Badc_rn adcn adc_cm I = (V(adcn)-V(adc_cm)) * (1e-12 + 1e-2/(1 + exp(-(V(CLK)-0.65*V(DVDD))/0.04)))
 Cadc_p adcp 0 2p
 Cadc_n adcn 0 2p
 

@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
 """Figures of selaaf's whole-circuit benches, from the waveforms a deck wrote.
 
-Held samples are what the ADC holds: the differential voltage on its sampling capacitors
-1 ns after CLK rises through half of DVDD, after the ADC's track switch has opened and before
-its reset switch closes, 2 ns after CLK rises (benches/frame.inc). Every window opens 40 us after READY rises; a run in
+Held samples are what the ADC takes: the differential voltage on its sampling capacitors as
+CLK starts to rise, 0.3 ns before CLK's 50% crossing, where the capacitors have tracked
+OUTP/OUTN through the whole low phase and nothing that the CLK edge disturbs has reached them.
+The bench's ADC holds for only about 0.15 ns between its track switch opening and its reset
+switch closing (benches/frame.inc), less than the solver's steps there, so a read inside that
+hold falls on a step between the held and the reset value. Every window opens 40 us after READY rises; a run in
 which READY never rises, or that ends before its window does, gives no figure: this script
 then says why on stderr and exits non-zero (never a zero figure).
 
@@ -21,7 +24,7 @@ FS_HZ = 2.56e6
 TS_S = 1.0 / FS_HZ
 FS_V = 0.8                  # full scale, V peak differential
 SETTLE_S = 40e-6            # window opens this long after READY
-HOLD_READ_S = 1e-9          # held sample read this long after CLK rises
+READ_BEFORE_S = 0.3e-9      # held sample read this long before CLK's 50% crossing
 
 
 class NoValue(Exception):
@@ -101,12 +104,12 @@ def clock_edges(wave, share=0.5):
 
 
 def held(wave):
-    """(t_n, y_n): CLK rising instants and the ADC's held differential voltage, read inside
-    its hold (DR-23)."""
+    """(t_n, y_n): CLK rising instants and the ADC's sampling capacitors' differential voltage
+    as CLK starts to rise (DR-23)."""
     t = wave["time"]
     clk_edges = clock_edges(wave)
     y = signal(wave, "v(adcp)") - signal(wave, "v(adcn)")
-    return clk_edges, np.interp(clk_edges + HOLD_READ_S, t, y)
+    return clk_edges, np.interp(clk_edges - READ_BEFORE_S, t, y)
 
 
 def window(t_n, y_n, start_s, count, what):

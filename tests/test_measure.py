@@ -27,32 +27,42 @@ def write_raw(path, vectors):
         f.write(np.column_stack([vectors[k] for k in names]).astype("<f8").tobytes())
 
 
-def clock_run(t_end, held_of_t, t_ready=20e-6, t_en=1e-6, pins_of_t=None, grid_s=None):
+def clock_run(t_end, held_of_t, t_ready=20e-6, t_en=1e-6, pins_of_t=None, grid_s=None, kick_v=0.0):
     """Waveforms of a run: CLK with 0.5 ns edges, READY rising at t_ready (or never, if None),
     OUTP - OUTN equal to held_of_t(t_edge - TS) from each rising edge on, and the ADC's
-    capacitors tracking OUTP - OUTN while CLK is low, holding for 2 ns after CLK rises
-    through half of DVDD and reset to AVDD/2 for the rest of the time CLK is high. pins_of_t gives INP - INN on
-    a grid of grid_s."""
+    capacitors as in benches/frame.inc: tracking OUTP - OUTN while CLK is low, holding for
+    0.05 ns after CLK's 50% crossing, then reset to AVDD/2 until CLK falls. kick_v is a kick
+    that each rising CLK edge puts on the capacitors from 0.2 ns before its 50% crossing until
+    the hold ends. pins_of_t gives INP - INN on a grid of grid_s."""
     edges = np.arange(100e-9, t_end, TS)
     falls = edges + TS / 2
-    marks = [edges - 0.25e-9, edges, edges + 0.25e-9, edges + 1e-9, edges + 2e-9, edges + 2.25e-9,
-             falls - 0.25e-9, falls + 0.25e-9, [0.0, t_end]]
+    marks = [edges - 0.3e-9, edges - 0.25e-9, edges - 0.2e-9, edges, edges + 0.05e-9, edges + 0.25e-9,
+             falls - 0.25e-9, falls + 0.25e-9, falls + 1e-9, [0.0, t_end]]
     if grid_s:
         marks.append(np.arange(0.0, t_end, grid_s))
     t = np.unique(np.concatenate(marks))
     t = t[t <= t_end]
+
+    # CLK: 0.5 ns ramps centred on each edge
     k = np.searchsorted(edges, t, side="right") - 1
     since = t - edges[np.maximum(k, 0)]
-    rise = np.clip((since + 0.25e-9) / 0.5e-9, 0, 1)
-    fall = np.clip((since - TS / 2 + 0.25e-9) / 0.5e-9, 0, 1)
-    clk = DVDD * np.where(since < TS / 2 - 0.25e-9, rise, 1 - fall)
-    # the next edge's rising ramp starts 0.25 ns before it
-    ahead = np.searchsorted(edges, t + 0.25e-9, side="right") - 1
-    clk = np.where(ahead > k, DVDD * (t - (edges[np.minimum(ahead, edges.size - 1)] - 0.25e-9)) / 0.5e-9, clk)
-    clk[(k < 0) & (ahead < 0)] = 0.0
+    until = np.where(k + 1 < edges.size, edges[np.minimum(k + 1, edges.size - 1)] - t, np.inf)
+    clk = np.where(since < TS / 2 - 0.25e-9, np.clip((since + 0.25e-9) / 0.5e-9, 0, 1),
+                   1 - np.clip((since - TS / 2 + 0.25e-9) / 0.5e-9, 0, 1))
+    clk = np.where(until < 0.25e-9, (0.25e-9 - until) / 0.5e-9, clk)
+    clk[(k < 0) & (until >= 0.25e-9)] = 0.0
+    clk *= DVDD
+
+    # OUTP - OUTN and the ADC's capacitors
     y = np.where(k >= 0, held_of_t(edges[np.maximum(k, 0)] - TS), 0.0)
     y_before = np.where(k >= 1, held_of_t(edges[np.maximum(k - 1, 0)] - TS), 0.0)
-    adc = np.where((k >= 0) & (since <= 2e-9), y_before, np.where((k >= 0) & (since < TS / 2 + 0.25e-9), 0.0, y))
+    adc = np.where(since >= TS / 2 + 0.25e-9, y, 0.0)
+    adc = np.where(since < 0.05e-9, y_before, adc)
+    ramp = (since >= 0.05e-9) & (since < 0.25e-9)
+    adc = np.where(ramp, y_before * (1 - (since - 0.05e-9) / 0.2e-9), adc)
+    adc = np.where(k < 0, 0.0, adc)
+    adc = adc + kick_v * ((until <= 0.2e-9) | ((k >= 0) & (since < 0.05e-9)))
+
     ready = np.zeros_like(t) if t_ready is None else np.where(t > t_ready, DVDD, 0.0)
     en = np.where(t > t_en, DVDD, 0.0)
     pins = pins_of_t(t) if pins_of_t else np.zeros_like(t)
@@ -93,6 +103,14 @@ def test_tone_clean_sine(tmp_path):
     got = figures(done.stdout)
     assert got["gain_db"] == pytest.approx(20 * np.log10(0.79 / 0.8), abs=1e-3)
     assert got["thd_db"] < -100
+
+
+def test_tone_held_samples_miss_a_kick_at_the_clock_edge(tmp_path):
+    # DR-23: a 0.4 mV kick around CLK's 50% crossing must not reach the held samples.
+    write_raw(tmp_path / "tone.raw", clock_run(180e-6, lambda t: 0.79 * np.sin(2 * np.pi * 1e4 * t), kick_v=4e-4))
+    done = run("tone", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["gain_db"] == pytest.approx(20 * np.log10(0.79 / 0.8), abs=1e-4)
 
 
 def review_case_1(t):
