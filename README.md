@@ -104,11 +104,15 @@ core, and the whole CI under 25 minutes on 8 cores. Neither is met:
 On a machine of this project's kind (ngspice 45 with OSDI, Icarus Verilog, the IHP SG13G2 kit
 under `$PDK_ROOT`, and `signoff`), from the project's root:
 
-    python3 -m pip install numpy scipy matplotlib pytest && make coeffs     # main job: coefficients, R and C, response plot
-    make test                                                               # tests: the whole sign-off (what CI runs)
+    make demo      # main job: the whole circuit at typ with a 10 kHz full-scale tone, its figures and a plot
+    make test      # tests: the project's tests, the loop's stability check and the whole sign-off
 
-`.ci/run` installs what it uses, runs the project's own tests (`python3 -m pytest tests`) and
-then `make test`. A bench at one corner: `make tone CORNER=slow` (any bench name of
+Both first make a Python virtual environment under build/venv with numpy, scipy, matplotlib
+and pytest (`make setup`). `make demo` runs the tone bench at typ on one core (about 20
+minutes), prints its figures (gain, THD, SINAD, kick area, READY time) and writes the held
+samples and their spectrum to build/held_tone_typ.png. `make test` is what `.ci/run` calls,
+after installing what it needs; CI then prints the wall time, the core-minutes and the
+pending list. A bench at one corner: `make tone CORNER=slow` (any bench name of
 signoff/selaaf.toml; `make alias-floor`, `make wakeup-3v6`, `make lvlshift-dr9`).
 
 **Sign-off.** `signoff` is the project's sign-off tool (`signoff help`), installed on the
@@ -125,7 +129,7 @@ OPEN.
 | cells/ | one block a file: bias, lvlshift, clkgen, ota_int, ota_sh, int1, int2, sah, selaaf (top) |
 | rtl/seq.sv | wake-up sequencer (SystemVerilog) |
 | benches/ | ngspice decks; frame.inc is the whole-circuit frame (source, CLK/EN, ADC model, sequencer in Icarus through d_cosim); benches/rtl/seq_cosim.sv is the co-simulation wrapper |
-| design/ | coeffs.py (coefficients, stability, response), measure.py (figures from held samples) |
+| design/ | coeffs.py (coefficients, stability, response), measure.py (figures from held samples), plot_held.py (the main job's plot) |
 | signoff/ | selaaf.limits.toml (locked copy), selaaf.toml (benches, cells), pending |
 | tests/ | tests of measure.py on waveforms the tests write |
 | doc/ | review.md (design-review findings and their tests), failures.md, plots/ |

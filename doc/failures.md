@@ -118,6 +118,26 @@ Each failure met while designing: symptom, cause, fix. Newest last.
   small'.
 - Cause: the deck runs two transients with `reset` between them; the sequencer's Icarus process
   (d_cosim) cannot go back in time, so in the second run it sees no CLK edge and READY stays low.
-- Fix (not yet made): one transient a deck. Either both tones in one run, the 1 kHz reference by
-  the fit at known frequency and phase (its zero crossing at the window centre) and the 20 kHz
-  alias by its own term of the same fit, or two benches. Until then the alias row is pending.
+- Fix: one transient a deck. Both tones run together, and one least-squares fit of the held
+  samples separates the 1 kHz reference (at its known phase) from the 20 kHz alias
+  (benches/alias_run.inc, design/measure.py alias).
+
+## Alias reference read 15% low with a 1 mV fit residual (alias, typ, slow, fast)
+- Symptom: the first one-transient alias runs read the 1 kHz reference at 212-229 mV instead of
+  250 mV, the alias at 190-380 uV and a fit residual of 0.85-1.7 mV; about one held sample in
+  six was 3-5 mV off.
+- Cause: held samples were read on the ADC's capacitors at CLK's 50% crossing, inside the
+  bench ADC's hold of about 0.15 ns between its track switch opening and its reset switch
+  closing. The solver's steps there are 0.2 ns, so the reading fell on a step that joins the
+  held value to the reset value.
+- Fix: read the capacitors 0.3 ns before CLK's 50% crossing, as CLK starts to rise. The same
+  runs then read 249.8-250.0 mV, residuals of 0.4-4.8 uV, and alias rejection of 86.6-90.4 dB.
+
+## A 2 ns ADC hold made the supply run stop in power-up (supply, fast)
+- Symptom: with the bench ADC's reset switch moved to its own phase 2 ns after CLK rises (so
+  that its hold lasts 2 ns), supply at fast stopped at 0.408 us with 'timestep too small';
+  the same deck with the old frame ran past 3 us.
+- Cause: not found. Nothing switches at 0.408 us (no CLK edge near), so the change only moved
+  the solver's steps, and the power-up ramp is marginal (DR-16).
+- Fix: reverted; held samples are read as CLK starts to rise instead (above). The power-up
+  stop stays open with DR-16.
