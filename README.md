@@ -32,30 +32,38 @@ C2 = 2.445 pF per side (design/coeffs.py).
 ## Results
 
 All figures are from the schematic (no block is drawn yet): every analog block as kit
-transistors with estimated wire loads, the sequencer's logic in Icarus. "CI run" is the sign-off
-run `make test` (signoff run signoff/selaaf.toml) of 2026-12-22 on this commit's circuits;
-"block run" is `signoff sim` of the named bench at the named corner, run by hand. Corners: typ
-(tt, 3.3 V, 27 °C), slow (ss, 3.0 V, −40 °C, res/cap wcs), fast (ff, 3.6 V, 85 °C, res/cap bcs).
+transistors with estimated wire loads, the sequencer's logic in Icarus. "CI run" is `.ci/run`
+in a clean clone with an empty HOME on 2026-12-23 at commit b61b3e2 (its `make test` runs
+`signoff run signoff/selaaf.toml`); "block run" is `signoff sim` of the named bench at the
+named corner, run by hand. Held samples are the ADC's sampling capacitors read as CLK starts
+to rise (design/measure.py, DR-23). Corners: typ (tt, 3.3 V, 27 °C), slow (ss, 3.0 V, −40 °C,
+res/cap wcs), fast (ff, 3.6 V, 85 °C, res/cap bcs).
 
 | row (limit) | typ | slow | fast | run | state |
 |---|---|---|---|---|---|
-| tone.gain_db, function_typ and function (±0.5 dB) | −0.016 | −0.019 | −0.016 | CI run, bench tone | met |
-| tone.thd_db (≤ −66 dB; stretch ≤ −74) | −93.1 | −94.0 | −98.4 | CI run, bench tone | met, stretch met (schematic; the row asks for extracted) |
-| tone.sinad_db (no row) | 84.9 | 80.5 | 90.1 | CI run, bench tone | |
-| tone kick area: linear part, odd (HD3) part (DR-1; budget 0.02 %, −82 dB) | −0.011 %, −95.0 dB | −0.012 %, −95.8 dB | −0.013 %, −101.4 dB | CI run, bench tone | within budget |
-| alias.rejection_db (≥ 66 dB, aim 80) | — | — | — | CI run, bench alias | not measured: see signoff/pending and doc/failures.md |
-| dcgain.gain_db, 5 mismatch samples (±0.2 dB) | −0.0067 … −0.0004 | −0.0030 … +0.0031 (samples 1, 2; sample 4 stopped) | −0.0108 … −0.0048 | CI run, bench dcgain | pending: one slow sample did not run |
+| tone.gain_db, function_typ and function (±0.5 dB) | −0.016 | −0.018 | −0.016 | CI run, bench tone | met |
+| tone.thd_db (≤ −66 dB; stretch ≤ −74) | −96.0 | −90.4 | −99.9 | CI run, bench tone | met, stretch met (schematic; the row asks for extracted) |
+| tone.sinad_db (no row) | 92.9 | 89.4 | 92.1 | CI run, bench tone | |
+| tone kick area: linear part, odd (HD3) part (DR-1; budget 0.02 %, −82 dB) | −0.013 %, −95.0 dB | −0.017 %, −89.3 dB | −0.014 %, −101.7 dB | CI run, bench tone | within budget |
+| alias.rejection_db (≥ 66 dB, aim 80) | 88.9 | 86.6 | 90.4 | CI run, bench alias (reltol 1e-3) | met, aim met (schematic; the row asks for extracted); see Alias rejection |
+| dcgain.gain_db, 5 mismatch samples (±0.2 dB) | −0.0063 … −0.0003 | −0.0024 … +0.0036 (samples 1, 2, 3, 5; sample 4 stopped at 0.67 µs) | −0.0107 … −0.0046 | CI run, bench dcgain | pending: one slow sample did not run |
 | wakeup.t_us at AVDD 3.0 / 3.6 V (≤ 100 µs) | 22.6 / 21.8 | 23.8 / 23.0 | 21.4 / 21.0 | CI run, bench wakeup | met |
 | READY after EN (target ≤ 40 µs) | 22.2 | 22.6 | 21.8 | CI run, bench wakeup (AVDD 3.0 V) | met |
 | supply.active_ma (≤ 0.7 mA, typ) | 0.432 | — | 0.580 | CI run, bench supply | met |
 | supply.off_ua (≤ 1 µA, fast): worst of EN low and DVDD absent | 0.0032 | — | 0.0114 | CI run, bench supply | met |
-| noise.in_uvrms (≤ 40 µV) | 23.2 | 20.6 | 25.1 | CI run, bench noise | met (schematic; the row asks for extracted) |
+| noise.in_uvrms (≤ 40 µV), an estimate from .noise | 23.2 | 20.6 | 25.1 | CI run, bench noise | met (schematic; the row asks for extracted) |
 | loop_int1.pm_deg (≥ 60°), cm_pm_deg (≥ 45°) | 67.3, 73.6 | 64.1, 68.7 | 61.8, 79.0 | CI run, bench loop_int1 | met |
 | loop_int2.pm_deg, cm_pm_deg | 70.7, 72.3 | 75.6, 68.3 | 65.9, 76.4 | CI run, bench loop_int2 | met |
 | loop_sh.pm_deg, cm_pm_deg (in hold) | 92.3, 71.7 | 98.6, 78.3 | 86.8, 65.8 | CI run, bench loop_sh | met |
 | startup.t_us (≤ 20 µs; EN rising, and a 1 ms AVDD ramp from 3.0 V) | 1.62 | 1.68 | 1.54 | CI run, bench startup | met |
 | response.min_suppression_db (≥ 80 dB, model) | — | — | — | none: no real-number model yet | pending; the ideal loop equations give 84.21 dB (design/coeffs.py) |
 | alias.model_agreement_db, logic and flow rows | — | — | — | not built yet | pending |
+
+The main job's plot (`make demo`, run by hand on 2026-12-23 on commit e95570c's circuits and
+benches, schematic, typ): the held samples of the whole run and the spectrum of its 256-sample
+window (gain −0.016 dB, THD −96.0 dB, SINAD 92.9 dB).
+
+![held samples at typ](doc/plots/held_tone_typ.png)
 
 Block figures measured by hand (schematic, bench at each corner, typ / slow / fast):
 
@@ -76,16 +84,48 @@ The plot is the ideal loop (design/coeffs.py, equations, not the transistors): n
 multiple of fs, 84.2 dB minimum suppression over k·fs ± 20 kHz, stable for an RC scale of
 0.75–1.3 and a hold delay up to 5% of Ts (worst pole |z| = 0.667).
 
-## Simulation speed (DR-5)
+## Alias rejection
 
-The plan's budget (DR-5) was 100 µs of whole-circuit transient in at most 2.5 minutes on one
-core, and the whole CI under 25 minutes on 8 cores. Neither is met:
+The alias bench drives a 0.5 Vpp differential tone at 2.54 MHz and, in the same transient, the
+same tone at 1 kHz as the reference (d_cosim's sequencer cannot run a second transient). Its
+alias lands at fs − 2.54 MHz = 20 kHz. One least-squares fit of the 128 held samples of one
+20 kHz period, 40 µs after READY, separates the alias (sine and cosine at 20 kHz) from the
+reference (at its known phase, rising through zero at 90 µs, near the window's centre, plus a
+quadrature term and an offset). The run gives no value unless the reference reads within 1 dB
+of the source's 250 mV in phase and the 2.54 MHz tone reaches the pins within 1 dB.
+
+Runs by hand on 2026-12-23 (`signoff sim signoff/selaaf.toml alias --corner C --schematic`,
+commit e95570c's circuits and benches, schematic; the reltol 1e-4 run with the deck's `option reltol=1e-3` removed):
+
+| run | reltol | reference (mV) | alias (µV) | fit residual (µV) | rejection (dB) |
+|---|---|---|---|---|---|
+| typ | 1e-3 | 249.91 | 8.94 | 2.84 | 88.93 |
+| slow | 1e-3 | 250.01 | 11.67 | 1.85 | 86.62 |
+| fast | 1e-3 | 249.78 | 7.58 | 4.79 | 90.36 |
+| typ, numerical floor (2.54 MHz off, `make alias-floor`) | 1e-3 | 249.91 | 0.32 | 0.44 | 117.97 |
+| typ | 1e-4 | 249.91 | 11.61 | 2.65 | 86.66 |
+
+Every corner meets the 66 dB row and the 80 dB aim (DR-3). The ideal loop equations give
+84.2 dB at fs − 20 kHz (design/coeffs.py). The floor with the tone off lies 29 dB below the
+typ figure, so the bench runs at reltol 1e-3. The floor does not bound errors that follow the
+tone, though: the same typ run at reltol 1e-4 reads the alias 2.3 dB higher (86.7 dB), so
+the transistor figure carries at least that much numerical uncertainty. A run with the bench
+ADC holding its sample for 2 ns (read inside the hold) gave 88.75 dB at typ, against 88.93 dB
+read as CLK starts to rise (doc/failures.md).
+
+## Simulation speed (DR-5, DR-20)
+
+The plan's first budget (DR-5) was 100 µs of whole-circuit transient in at most 2.5 minutes on
+one core. The revised budget (DR-20) is about 6 minutes per 100 µs, and CI at most 60 minutes
+wall on 8 cores and 300 core-minutes in all. The first two are not met:
 
 - Measured in the CI run (each ngspice run on one core, eight at a time, reltol 1e-3, 5 ns
-  maximum step): tone 170 µs in 1108–1160 s, wakeup 200 µs in 1250–1350 s, dcgain 97 µs in
-  614 s, supply 88 µs in 365 s. That is 10.4–11.3 minutes per 100 µs, **4.2–4.5 times the
-  budget**. At reltol 1e-4 (the alias bench's 2.54 MHz run, DR-3) a scratch run took 24.7
-  minutes per 100 µs.
+  maximum step; wall time of each run): tone 170 µs in 1257–1289 s, alias 125 µs in 949–969 s,
+  wakeup 200 µs in 1249–1495 s, dcgain 97 µs in 603–651 s, supply 88 µs in 351–380 s. That is
+  10.4–12.9 minutes per 100 µs for the runs with the sampling loop running (supply, mostly
+  powered down, 6.6–7.2), **4.2–5.2 times the first budget and 1.7–2.1 times the revised
+  one**. The alias bench alone on an idle machine ran 125 µs in 834 s of CPU (11.1 minutes per
+  100 µs); at reltol 1e-4 it took 1811 s (24.1 minutes per 100 µs).
 - Why: every device is a PSP 103.6 or r3_cmc model through OSDI, about 2.5 ms per Newton
   iteration for the ~300 devices of the whole circuit (ngspice's own count: 80% of the time in
   matrix load), and every clock period needs 250–550 time points, most within a few ns of the
@@ -93,11 +133,13 @@ core, and the whole CI under 25 minutes on 8 cores. Neither is met:
   the other; the kit's MOS models carry internal gate nodes whose fast edges bound the step.
   ngspice also cuts trtol to 1 when XSPICE devices (the sequencer's d_cosim) are present; the
   decks restore 7 (`set xtrtol=7`), which halved the time points.
-- CI: the sign-off run of this commit's circuits by hand took 81 minutes on 8 cores (17:53 to
-  19:14), with the alias run at typ stopped by hand after it hung (its limit is 90 minutes, so
-  CI can take about 91 minutes): **3.3 times the 25-minute budget**. Whole-circuit runs are
-  38 of its runs; the dcgain bench's 15 mismatch runs and the six wake-up runs dominate.
-
+- CI: `make test` took **56.6 minutes wall and 393.7 core-minutes** on 8 cores in the CI run
+  (`.ci/run` prints both): inside the 60-minute wall budget, **1.3 times the 300
+  core-minutes**. The alias bench now runs one transient of 125 µs a corner at reltol 1e-3
+  (it had hung at its 90-minute limit), and its numerical floor runs outside CI. Whole-circuit
+  runs are 29 of its runs; the dcgain bench's 15 mismatch runs and the six wake-up runs take
+  about three quarters of the core-minutes. A machine with fewer cores takes longer: on 2 cores, about
+  200 minutes, over CI's 120-minute limit.
 
 ## Set up and run
 
@@ -116,10 +158,10 @@ pending list. A bench at one corner: `make tone CORNER=slow` (any bench name of
 signoff/selaaf.toml; `make alias-floor`, `make wakeup-3v6`, `make lvlshift-dr9`).
 
 **Sign-off.** `signoff` is the project's sign-off tool (`signoff help`), installed on the
-machine; it builds nothing, runs every bench of signoff/selaaf.toml at the corners of the locked
-limits (signoff/selaaf.limits.toml, an equal copy of the specification's lock) and judges each
+machine; it builds nothing, runs every bench of signoff/selaaf.toml that a row reads, at the
+corners of the locked limits (signoff/selaaf.limits.toml, an equal copy of the specification's lock) and judges each
 row. Its last line is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every
-failing item is on the pending list, signoff/pending, which CI prints; this issue's state is
+failing item is on the pending list, signoff/pending, which CI prints; the sign-off's state is
 OPEN.
 
 ## Files
