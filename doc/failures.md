@@ -131,7 +131,8 @@ Each failure met while designing: symptom, cause, fix. Newest last.
   closing. The solver's steps there are 0.2 ns, so the reading fell on a step that joins the
   held value to the reset value.
 - Fix: read the capacitors 0.3 ns before CLK's 50% crossing, as CLK starts to rise. The same
-  runs then read 249.8-250.0 mV, residuals of 0.4-4.8 uV, and alias rejection of 86.6-90.4 dB.
+  decks, run again, read 249.8-250.0 mV, residuals of 0.4-4.8 uV, and alias rejection of
+  86.6-90.4 dB (README, Alias rejection).
 
 ## A 2 ns ADC hold made the supply run stop in power-up (supply, fast)
 - Symptom: with the bench ADC's reset switch moved to its own phase 2 ns after CLK rises (so
