@@ -1,10 +1,10 @@
 # selaaf -- build, main job and sign-off targets. `make demo` is the main job, `make test` the
 # tests and the whole sign-off (what CI runs); a target per bench runs it at one corner
-# (CORNER=typ by default) on the schematic.
+# (CORNER=typ by default), on the extracted sample-and-hold (SCHEMATIC=1: on its schematic).
 SHELL    := /bin/bash
 CONFIG   := signoff/selaaf.toml
 CORNER   ?= typ
-SIM       = signoff sim $(CONFIG) $(1) --corner $(CORNER) --schematic $(2)
+SIM       = signoff sim $(CONFIG) $(1) --corner $(CORNER) $(if $(SCHEMATIC),--schematic) $(2)
 RUNS      = build/signoff/selaaf.sim.$(1)/spec/$(1)/$(CORNER)
 
 # numpy, scipy, matplotlib and pytest in a virtual environment; benches' post scripts find
@@ -14,9 +14,9 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 WHOLE    := tone alias dcgain wakeup supply
 BLOCKS   := loop_int1 loop_int2 loop_sh startup noise ota_int_ol ota_sh_ol sah_edges lvlshift clkgen bias
-.PHONY: all setup demo rtl coeffs test signoff pending $(WHOLE) $(BLOCKS) alias-floor wakeup-3v0 wakeup-3v6 lvlshift-dr9 clean
+.PHONY: all setup demo rtl layout coeffs test signoff signoff-sah pending $(WHOLE) $(BLOCKS) alias-floor wakeup-3v0 wakeup-3v6 lvlshift-dr9 clean
 
-all: rtl coeffs
+all: rtl layout coeffs
 
 setup: $(VENV)/ready
 $(VENV)/ready:
@@ -27,7 +27,7 @@ $(VENV)/ready:
 
 # The main job: the whole circuit at typ with a 10 kHz full-scale tone, its figures and a plot
 # of its held samples (about 20 minutes on one core).
-demo: setup rtl
+demo: setup rtl layout
 	@echo "== whole circuit at $(CORNER), 10 kHz at full scale, 170 us of transient (about 20 minutes)"
 	$(call SIM,tone)
 	python3 design/plot_held.py $(call RUNS,tone) build/held_tone_$(CORNER).png --label "($(CORNER))"
@@ -38,28 +38,44 @@ build/rtl/seq_cosim.vvp: rtl/seq.sv benches/rtl/seq_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ benches/rtl/seq_cosim.sv rtl/seq.sv
 
+# The drawn sample-and-hold core: Magic draws it from the kit's generators into
+# build/layout/sah.gds (and a picture, build/layout/sah.png).
+PYTHON_EXE ?= /opt/eda/bin/python
+export PYTHON_EXE
+layout: build/layout/sah.gds
+build/layout/sah.gds: layout/sah.tcl cells/sah.spice cells/ota_sh.spice
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/sah.tcl </dev/null
+
 # Loop coefficients, R and C values, stability over RC scale and hold delay; the response plot.
 coeffs: setup
 	python3 design/coeffs.py --plot doc/plots/response.png
 
 # The tests: the project's own tests, the loop's stability check, then the whole sign-off
 # (every locked row at every corner).
-test: setup rtl
+test: setup rtl layout
 	@echo "== project tests"
 	python3 -m pytest -q tests
 	@echo "== loop stability over RC scale and hold delay"
 	python3 design/coeffs.py > build/coeffs.log || { cat build/coeffs.log; exit 1; }
 	tail -4 build/coeffs.log
+	@echo "== sign-off of the drawn sample-and-hold core"
+	signoff run signoff/sah.toml
 	@echo "== sign-off"
 	signoff run $(CONFIG)
+	@echo "== whole-circuit run time"
+	python3 design/runtime.py
 
-signoff: rtl setup
+signoff: rtl setup layout
 	signoff run $(CONFIG)
+
+signoff-sah: layout
+	signoff run signoff/sah.toml
 
 pending:
 	@cat signoff/pending
 
-$(WHOLE) $(BLOCKS): rtl setup
+$(WHOLE) $(BLOCKS): rtl setup layout
 	$(call SIM,$@)
 
 # DR-3: the alias bench's numerical floor (the 2.54 MHz tone off), recorded per corner.

@@ -26,6 +26,9 @@ option reltol=1e-3
 save v(clk) v(ready) v(dvdd) v(adcp) v(adcn) v(inp) v(inn)
 tran 5n 125u
 write alias.raw v(clk) v(ready) v(dvdd) v(adcp) v(adcn) v(inp) v(inn)
+let sim_us = 1e6*time[length(time)-1]
+echo "sim_us = $&sim_us" > alias.cpu
+shell python3 $ROOT/design/runtime.py cpu alias.cpu
 echo "tzero = $&tzero" > alias.side
 echo "tone_v = $&tone_v" >> alias.side
 .endc

@@ -1,26 +1,10 @@
-* frame.inc -- the frame shared by selaaf's whole-circuit benches (included by each deck).
-* The deck defines the supplies Vavdd (AVDD) and Vdvdd (DVDD), the EN source en_src and the
-* signal sources srcp/srcn (open-circuit voltages of the instrumentation amplifier). Decks raise
-* AVDD and DVDD from 0 in 2 us at t = 0 (power-up; EN rises at 2.5 us): with the supplies
-* already up the operating point did not converge at fast, and a 0.5 us ramp stopped runs with
-* 'timestep too small' (doc/failures.md).
-* This frame adds:
-*  - the source's 1 kohm per side;
-*  - CLK (2.56 MHz, 50% duty, first rising edge at 100 ns) from a DVDD-level source with 0.5 ns
-*    edges through 100 ohm, and EN from a DVDD-level source through a kit standard cell on DVDD;
-*  - the ADC's sampling capacitor, 2 pF per side, connected to OUTP/OUTN while CLK is low and
-*    reset to AVDD/2 while CLK is high, break before make: the track switch opens as CLK rises
-*    through 35% of DVDD, the reset switch closes above 65% (the ADC is outside the macro: its
-*    switches are behavioural conductances, 100 ohm on, 1e12 ohm off, each changing over about
-*    0.2 V of CLK; sharper ones stopped runs with 'timestep too small' during power-up, and
-*    overlapping ones pulled OUTP toward AVDD/2 at the sampling instant: doc/failures.md);
-*  - the wake-up sequencer rtl/seq.sv in Icarus through d_cosim (built by `make rtl` into
-*    build/rtl/seq_cosim.vvp), its inputs and outputs at DVDD level through bridges;
-*  - selaaf itself.
+* frame.inc -- whole-circuit bench frame
+* Decks define Vavdd, Vdvdd, en_src and the open-circuit sources srcp/srcn, and raise AVDD and
+* DVDD from 0 in 2 us (with the supplies already up the operating point did not converge at
+* fast; a 0.5 us ramp stopped runs: doc/failures.md). sah comes from signoff's netlist.
 .include cells/clkgen.spice
 .include cells/int1.spice
 .include cells/int2.spice
-.include cells/sah.spice
 .include cells/selaaf.spice
 
 .param ts=390.625n
@@ -42,11 +26,16 @@ Cw_en EN 0 20f
 Cw_ready READY 0 20f
 
 * ADC sampling capacitors
+* 2 pF per side; track switch open from CLK rising, reset switch closed from 1 ns after it
+* until CLK falls, track switch closed again 1 ns after CLK falls. Each switch changes over
+* 0.5 ns (100 ohm on, 1e12 ohm off), so the capacitors hold for 0.5 ns between the two.
 Vadc_cm adc_cm 0 {vdd/2}
-Badc_tp OUTP adcp I = (V(OUTP)-V(adcp)) * (1e-12 + 1e-2/(1 + exp((V(CLK)-0.35*V(DVDD))/0.04)))
-Badc_tn OUTN adcn I = (V(OUTN)-V(adcn)) * (1e-12 + 1e-2/(1 + exp((V(CLK)-0.35*V(DVDD))/0.04)))
-Badc_rp adcp adc_cm I = (V(adcp)-V(adc_cm)) * (1e-12 + 1e-2/(1 + exp(-(V(CLK)-0.65*V(DVDD))/0.04)))
-Badc_rn adcn adc_cm I = (V(adcn)-V(adc_cm)) * (1e-12 + 1e-2/(1 + exp(-(V(CLK)-0.65*V(DVDD))/0.04)))
+Vadc_trk adc_trk 0 pulse(1 0 99.75n 0.5n 0.5n {ts/2+0.5n} {ts})
+Vadc_rst adc_rst 0 pulse(0 1 100.75n 0.5n 0.5n {ts/2-1.5n} {ts})
+Badc_tp OUTP adcp I = (V(OUTP)-V(adcp)) * (1e-12 + 1e-2*max(V(adc_trk), 0))
+Badc_tn OUTN adcn I = (V(OUTN)-V(adcn)) * (1e-12 + 1e-2*max(V(adc_trk), 0))
+Badc_rp adcp adc_cm I = (V(adcp)-V(adc_cm)) * (1e-12 + 1e-2*max(V(adc_rst), 0))
+Badc_rn adcn adc_cm I = (V(adcn)-V(adc_cm)) * (1e-12 + 1e-2*max(V(adc_rst), 0))
 Cadc_p adcp 0 2p
 Cadc_n adcn 0 2p
 

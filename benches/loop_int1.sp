@@ -18,14 +18,13 @@ loop_int1 -- loop gain of int1's OTA in its integrator, differential and common 
 * Conditions: xp/xn from a source at AVDD/2 through 1 kohm; yp/yn from an ideal AVDD/2 source
 *   standing in for the S/H OTA's low-impedance output; up/un each load int2's R2 (200 kohm
 *   rppd into a source at AVDD/2 that stands in for int2's virtual ground) plus 20 fF of wire.
-*   ibn: an ideal 5 uA into ibn (stands in for the bias block).  vcm from an AVDD/2 source;
-*   en_hv high, rst_hv low (released), from sources with 0.5 ns edges (static here).
+*   ibn from the bias cell at the corner (its int1 output; the other two into diode loads),
+*   printed as ibn_ua.  vcm from an AVDD/2 source; en_hv high, rst_hv low (released), from
+*   sources with 0.5 ns edges (static here).
 * Figures: pm_deg, cm_pm_deg (rows pm_int1, pm_int1_cm), gbw_mhz (DM loop crossover, p1),
 *   cm_ugf_mhz, a0_db (OTA DM gain out/in at 10 Hz with its real loads), rst_leak_pa (DC
 *   current at the virtual-ground terminal of one released reset switch, |NMOS| + |PMOS|
 *   drain currents, channel and junctions, with 0.4 V across it, from .op, the worse sign).
-* ibias (default 5 uA) may be set with --at ibias=3u / 7.5u for the bias block's ~0.6x at
-*   slow and ~1.5x at fast.
 * The probes and fixtures reach nets inside the cells by name (sump/sumn, the C's and Cs's
 *   internal node 1 and series element r1, xota.cmc, xota.vbp, the reset devices): a
 *   rename in int1/int2/ota_int must be followed here; schematic runs only.
@@ -33,9 +32,7 @@ loop_int1 -- loop gain of int1's OTA in its integrator, differential and common 
 
 VDD AVDD 0 {vdd}
 VSS VSS 0 0
-Vbsup bsup 0 {vdd}
-.param ibias=5u
-Iref bsup ibn {ibias}
+Vdvdd DVDD 0 {dvdd}
 Vcm vcm 0 {vdd/2}
 Vcmin vcmin 0 {vdd/2}
 Vyy yy 0 {vdd/2}
@@ -49,6 +46,12 @@ Vp2  p2  0 dc 0 pulse(0 {vdd} 197n 0.5n 0.5n 180n 390.625n)
 Vp2b p2b 0 dc {vdd} pulse({vdd} 0 197n 0.5n 0.5n 180n 390.625n)
 
 .include cells/int1.spice
+
+* bias cell at the corner: one output through an ammeter into the OTA, two into diode loads
+Xbias AVDD DVDD VSS en_hv ibo ib2 ib3 vcmb bias_ok bias
+Vib ibo ibn 0
+XLb2 ib2 ib2 VSS VSS sg13_hv_nmos w=2u l=2u ng=1
+XLb3 ib3 ib3 VSS VSS sg13_hv_nmos w=2u l=2u ng=1
 XDUT AVDD VSS xp xn yp yn up un vcm ibn p1 p1b p2 p2b rst_hv rst_hvb en_hv int1
 
 * sources: x through 1 kohm from AVDD/2, y ideal at AVDD/2
@@ -92,9 +95,11 @@ alter r.xdut.xc1p.r1 resistance=1e15
 alter r.xdut.xc1n.r1 resistance=1e15
 alter r.xdut.xota.xcsa.r1 resistance=1e15
 alter r.xdut.xota.xcsb.r1 resistance=1e15
-save up un xdut.sump xdut.sumn xdut.xc1n.1 xdut.xota.cmc xdut.xota.xcsa.1 vzp#branch vzca#branch @n.xdut.xmrp_n.nsg13_hv_nmos[ide] @n.xdut.xmrp_p.nsg13_hv_pmos[ide] avdd
+save up un xdut.sump xdut.sumn xdut.xc1n.1 xdut.xota.cmc xdut.xota.xcsa.1 vzp#branch vzca#branch @n.xdut.xmrp_n.nsg13_hv_nmos[ide] @n.xdut.xmrp_p.nsg13_hv_pmos[ide] avdd vib#branch
 
 op
+let ibn_ua = 1e6*i(vib)
+print ibn_ua
 let vdd_v = v(avdd)
 set vddv = "$&vdd_v"
 

@@ -1,6 +1,7 @@
 loop_sh -- loop gain of ota_sh in hold: differential and common-mode phase margin
 * What: .ac loop gain of the sample-and-hold's OTA while set A holds (flip-around with
-*   Cs = 1 pF cap_cmim per side through the hold switches, sizes as in cells/sah.spice;
+*   Cs = 1 pF per side as four 0.25 pF cap_cmim units through the hold switches, sizes as in
+*   cells/sah.spice;
 *   set B tracking, its open switches loading the input and output nodes).
 * Loads: Rfb1||Rfb2 = 100 kohm rppd per side from yt to vcm; Ro = 8 kohm rppd per side from
 *   yt to the pins; the ADC's 2 pF per side at the pins (connected: CLK low, the heavier case).
@@ -16,15 +17,19 @@ loop_sh -- loop gain of ota_sh in hold: differential and common-mode phase margi
 *   bleed read p2 within 2 deg of p1 at typ and fast.
 * Operating point: bench-only DC paths (1e9 ohm from ideal sources) define the ota_sh inputs,
 *   which float in hold, and the CMFB node; they act below a few hundred Hz only.
-* Bias: an ideal 5 uA current from AVDD into ibn; vcm from an ideal AVDD/2 source; en_hv high.
+* Bias: the bias cell at the corner (its ota_sh output into ibn, printed as ibn_ua; the other
+*   two into diode loads); vcm from an ideal AVDD/2 source; en_hv high.
 * Figures: pm_deg (differential), cm_pm_deg (common mode), gbw_mhz
 *   (differential unity-loop-gain frequency, same phase as pm_deg).
 * Serves: rows pm_sh (loop_sh.pm_deg >= 60) and pm_sh_cm (loop_sh.cm_pm_deg >= 45).
 * Run time: a few seconds at one corner.
 
+* ota_sh is not a listed cell once sah is drawn: its schematic comes from here
+.include cells/ota_sh.spice
+
 Vdd avdd 0 {vdd}
+Vdvdd dvdd 0 {dvdd}
 Vcm vcm 0 {vdd/2}
-Iref avdd ibn 5u
 Ven en_hv 0 {vdd}
 Vp1 p1 0 {vdd}
 Vp1b p1b 0 0
@@ -32,6 +37,12 @@ Vp2 p2 0 0
 Vp2b p2b 0 {vdd}
 Vhi hi 0 {vdd}
 Vlo lo 0 0
+
+* bias cell at the corner
+Xbias avdd dvdd 0 en_hv ib1 ib2 ibo vcmb bias_ok bias
+Vib ibo ibn 0
+XLb1 ib1 ib1 0 0 sg13_hv_nmos w=2u l=2u ng=1
+XLb2 ib2 ib2 0 0 sg13_hv_nmos w=2u l=2u ng=1
 
 Xota avdd 0 vgp vgn ytpo ytno vcm ibn p1 p1b p2 p2b en_hv ota_sh
 
@@ -42,8 +53,14 @@ Iip 0 ytp dc 0 ac 0
 Iin 0 ytn dc 0 ac 0
 
 * ---- set A holding: bottom plate to yt, top plate to the ota_sh input (p side to vgn)
-XCsAp tAp bAp cap_cmim w=25.8u l=25.8u
-XCsAn tAn bAn cap_cmim w=25.8u l=25.8u
+XCsAp1 tAp bAp cap_cmim w=12.9u l=12.9u
+XCsAp2 tAp bAp cap_cmim w=12.9u l=12.9u
+XCsAp3 tAp bAp cap_cmim w=12.9u l=12.9u
+XCsAp4 tAp bAp cap_cmim w=12.9u l=12.9u
+XCsAn1 tAn bAn cap_cmim w=12.9u l=12.9u
+XCsAn2 tAn bAn cap_cmim w=12.9u l=12.9u
+XCsAn3 tAn bAn cap_cmim w=12.9u l=12.9u
+XCsAn4 tAn bAn cap_cmim w=12.9u l=12.9u
 XMhbAp_n bAp hi ytp 0 sg13_hv_nmos w=3u l=0.45u ng=1
 XMhbAp_p bAp lo ytp avdd sg13_hv_pmos w=6u l=0.4u ng=1
 XMhbAn_n bAn hi ytn 0 sg13_hv_nmos w=3u l=0.45u ng=1
@@ -62,8 +79,14 @@ XMttAp_p tAp hi vcm avdd sg13_hv_pmos w=2u l=0.4u ng=1
 XMttAn_n tAn lo vcm 0 sg13_hv_nmos w=1u l=0.45u ng=1
 XMttAn_p tAn hi vcm avdd sg13_hv_pmos w=2u l=0.4u ng=1
 * ---- set B tracking (plates at vcm through its closed switches), hold switches open
-XCsBp tBp bBp cap_cmim w=25.8u l=25.8u
-XCsBn tBn bBn cap_cmim w=25.8u l=25.8u
+XCsBp1 tBp bBp cap_cmim w=12.9u l=12.9u
+XCsBp2 tBp bBp cap_cmim w=12.9u l=12.9u
+XCsBp3 tBp bBp cap_cmim w=12.9u l=12.9u
+XCsBp4 tBp bBp cap_cmim w=12.9u l=12.9u
+XCsBn1 tBn bBn cap_cmim w=12.9u l=12.9u
+XCsBn2 tBn bBn cap_cmim w=12.9u l=12.9u
+XCsBn3 tBn bBn cap_cmim w=12.9u l=12.9u
+XCsBn4 tBn bBn cap_cmim w=12.9u l=12.9u
 XMtbBp_n vcm hi bBp 0 sg13_hv_nmos w=3u l=0.45u ng=1
 XMtbBp_p vcm lo bBp avdd sg13_hv_pmos w=6u l=0.4u ng=1
 XMtbBn_n vcm hi bBn 0 sg13_hv_nmos w=3u l=0.45u ng=1
@@ -83,7 +106,7 @@ XMhtBn_p tBn hi vgp avdd sg13_hv_pmos w=2u l=0.4u ng=1
 * sah's off-state clamps on the ota_sh inputs (open while en_hv is high)
 XMoff_vgp vgp lo vcm 0 sg13_hv_nmos w=1u l=0.45u ng=1
 XMoff_vgn vgn lo vcm 0 sg13_hv_nmos w=1u l=0.45u ng=1
-* ---- sah's estimated wire loads on the nets in the loop
+* ---- wire loads on the nets in the loop (estimates: sah's drawn wiring is not in this bench)
 Cw_vgp vgp 0 5f
 Cw_vgn vgn 0 5f
 Cw_tAp tAp 0 5f
@@ -129,6 +152,8 @@ Cg8 xota.cbbn 0 1e-24
 .control
 set num_threads=1
 op
+let ibn_ua = 1e6*i(vib)
+print ibn_ua
 let vv = v(avdd)
 set vdd_v = "$&vv"
 set pmw = 1000

@@ -28,7 +28,7 @@ ota_sh_ol -- ota_sh alone: open-loop gain, GBW, swing, current, slew rate, hold 
 * Serves: design of ota_sh (make target, no locked row).
 * Run time: about 20 s at one corner.
 
-.include cells/sah.spice
+.include cells/ota_sh.spice
 Vdd avdd 0 {vdd}
 Vref avddr 0 {vdd}
 Vcm vcm 0 {vdd/2}
@@ -120,7 +120,7 @@ Iref3 avddr ibn3 5u
 Vhi hi 0 {vdd}
 Vlo lo 0 0
 Xh avdd3 0 vcm vcm hytp hytn houtp houtn vcm ibn3 p1 p1b p2 p2b
-+ lo hi lo hi hi lo hi lo hi lo lo hi en_hv sah
++ lo hi lo hi hi lo hi lo hi lo hi lo lo hi lo hi en_hv sah
 Ehgp hgpdc 0 vol='v(vcm)-0.5*(v(hytp)-v(hytn))'
 Ehgn hgndc 0 vol='v(vcm)+0.5*(v(hytp)-v(hytn))'
 Rhgp hgpdc xh.vgp 1e9 noisy=0

@@ -1,145 +1,209 @@
-sah_edges -- ping-pong flip-around sample-and-hold: held error, swap settling, kick area
-* What: sah (with its ota_sh) driven by its sampling phases; prints the held error at input
-*   0, +FS and -FS (held yt minus the input at the sampling instant, differential), its even
-*   part (sampled-charge offset) and residual gain error, the settling time of yt after a
-*   swap, and the kick area.
-* Conditions: CLK period 390.625 ns (2.56 MHz), CLK high in the first half.  Sample edge at
-*   CLK rising + d, d = 10 ns: tracking set's trk_e falls (+0), its trk (+2 ns), holding set's
-*   hld falls (+4 ns), new set's hld rises (+6 ns), old set's trk_e and trk rise (+8 ns); all
-*   phases and complements are PWL pulses with 0.5 ns edges.  CMFB phases (assumed clkgen
-*   placement): p2 (switched caps on the outputs) from CLK falling + 1 ns to 60 ns before CLK
-*   rising, p1 from 58.5 ns before CLK rising to CLK falling - 1.5 ns, so no CMFB edge lands
-*   near the ADC's sampling instant.
-*   Input u2: AVDD/2 +- vd/2 through 500 ohm per side (int2's output impedance); vd = 0 for
-*   periods 0-3, +0.8 V (+FS) for periods 4-7, -0.8 V (-FS) for periods 8-11, each change
-*   95 ns before a CLK rising edge.  yt loaded by 100 kohm rppd per side to vcm (Rfb1||Rfb2);
-*   outp/outn by the ADC model: 2 pF per side through an ideal switch closed while CLK is
-*   low, reset to AVDD/2 while CLK is high.  Bias: an ideal 5 uA current from AVDD into ibn;
-*   vcm from an ideal AVDD/2 source.  en_hv high.
-* Operating point: bench-only DC paths (1e9 H inductors from ideal sources) define the
-*   ota_sh inputs (floating in hold) and the CMFB node; with 1e9 H they carry no current
-*   during the transient, so they only set the starting charges.
-* Figures (differential, held value read at CLK rising, input read at the trk_e edge):
-*   err0_mv, errp_mv, errn_mv: held error at 0, +FS, -FS (mean of the A and B samples);
-*   err0_frac, errp_frac, errn_frac: the same as a fraction of FS (0.8 V);
-*   even_mv = (errp + errn)/2; gain_err = (errp - errn)/(2 FS) (fraction);
-*   settle_ns: from the new set's hld edge to the last time yt leaves +-0.01% of FS (80 uV)
-*     of its value 3 ns before CLK falls (before the p1 edge), on the swap 0 -> +FS (period 4);
-*   kick_p_frac, kick_n_frac: mean of yt - y_held over one hold window (from the old set's
-*     hld edge to the next one), over y_held, in a steady hold at +FS (period 6) and -FS
-*     (period 10), y_held read at the next CLK rising edge.
-* Serves: design of sah/ota_sh (make target, no locked row); DR-1, DR-8.
-* Run time: 4.72 us transient, about 30 s at one corner.
+sah_edges bench -- sample-and-hold on clkgen's phases: held error, settling, kick area
+.include cells/clkgen.spice
+.param tclk=390.625n fs=0.8 ks=8
 
-.include cells/sah.spice
-.param tclk=390.625n d=10n fs=0.8
-Vdd avdd 0 {vdd}
-Vcm vcm 0 {vdd/2}
-Vadc vadc 0 {vdd/2}
-Iref avdd ibn 5u
-Ven en_hv 0 {vdd}
+* supplies from 0 over 0.2 us
+* Ramp them, because the DC operating point of clkgen behind stdcell drivers does not converge.
+Vavdd AVDD 0 PWL(0 0 0.2u {vdd})
+Vdvdd DVDD 0 PWL(0 0 0.2u {dvdd})
+Vnw nwell 0 PWL(0 0 0.2u {vdd})
+Vcm vcm 0 PWL(0 0 0.2u {vdd/2})
+Vadc_cm adc_cm 0 PWL(0 0 0.2u {vdd/2})
 
-* ---- input u2: 500 ohm per side
-Vd vd 0 PWL(0 0 {4*tclk-95n} 0 {4*tclk-94.5n} {fs} {8*tclk-95n} {fs} {8*tclk-94.5n} {-fs})
+* bias: ideal 5 uA into ibn
+Iref AVDD ibn 5u
+
+* CLK as in benches/frame.inc: rising edges at 0.1 us + k tclk, through 100 ohm
+Vclk_src clk_src 0 PULSE(0 {dvdd} 99.75n 0.5n 0.5n {tclk/2-0.5n} {tclk})
+Rclk_src clk_src CLK 100
+Cw_clk CLK 0 30f
+
+* EN at 0.3 us through a stdcell; int_rst low
+Ven en_src 0 PWL(0 0 0.3u 0 0.3005u {dvdd})
+Xdrv_en EN en_src DVDD 0 sg13g2_buf_2
+Cw_en EN 0 20f
+
+* input u2: AVDD/2 +- vd/2 through 500 ohm per side (int2's output)
+* vd = 0 until sample ks+3, +FS for ks+4..ks+7, -FS from ks+8; steps 95 ns before CLK rising
+Vd vd 0 PWL(0 0 {0.1u+(ks+4)*tclk-95n} 0 {0.1u+(ks+4)*tclk-94.5n} {fs}
++ {0.1u+(ks+8)*tclk-95n} {fs} {0.1u+(ks+8)*tclk-94.5n} {-fs})
 Esp srcp vcm vd 0 0.5
 Esn srcn vcm vd 0 -0.5
 Rsp srcp inp 500
 Rsn srcn inn 500
 
-* ---- CMFB phases
-Vp1 p1 0 PULSE({vdd} 0 {tclk/2-1.5n} 0.5n 0.5n {tclk/2-58.5n} {tclk})
-Vp1b p1b 0 PULSE(0 {vdd} {tclk/2-1.5n} 0.5n 0.5n {tclk/2-58.5n} {tclk})
-Vp2 p2 0 PULSE(0 {vdd} {tclk/2+0.5n} 0.5n 0.5n {tclk/2-61n} {tclk})
-Vp2b p2b 0 PULSE({vdd} 0 {tclk/2+0.5n} 0.5n 0.5n {tclk/2-61n} {tclk})
+Xclk AVDD DVDD 0 CLK EN 0 en_hv rst_hv rst_hvb p1 p1b p2 p2b
++ trkA trkAb trkA_e trkA_eb hldA hldAb hldA_l hldA_lb trkB trkBb trkB_e trkB_eb hldB hldBb hldB_l hldB_lb clkgen
+Xdut AVDD 0 inp inn ytp ytn outp outn vcm ibn p1 p1b p2 p2b
++ trkA trkAb trkA_e trkA_eb hldA hldAb hldA_l hldA_lb
++ trkB trkBb trkB_e trkB_eb hldB hldBb hldB_l hldB_lb en_hv sah
 
-* ---- S/H phases, period 2*tclk; set A samples at even periods, set B at odd ones
-VtrkA_e trkA_e 0 PULSE({vdd} 0 {d} 0.5n 0.5n {tclk+7.5n} {2*tclk})
-VtrkA_eb trkA_eb 0 PULSE(0 {vdd} {d} 0.5n 0.5n {tclk+7.5n} {2*tclk})
-VtrkA trkA 0 PULSE({vdd} 0 {d+2n} 0.5n 0.5n {tclk+5.5n} {2*tclk})
-VtrkAb trkAb 0 PULSE(0 {vdd} {d+2n} 0.5n 0.5n {tclk+5.5n} {2*tclk})
-VhldA hldA 0 PULSE(0 {vdd} {d+6n} 0.5n 0.5n {tclk-2.5n} {2*tclk})
-VhldAb hldAb 0 PULSE({vdd} 0 {d+6n} 0.5n 0.5n {tclk-2.5n} {2*tclk})
-VtrkB_e trkB_e 0 PULSE(0 {vdd} {d+8n} 0.5n 0.5n {tclk-8.5n} {2*tclk})
-VtrkB_eb trkB_eb 0 PULSE({vdd} 0 {d+8n} 0.5n 0.5n {tclk-8.5n} {2*tclk})
-VtrkB trkB 0 PULSE(0 {vdd} {d+8n} 0.5n 0.5n {tclk-6.5n} {2*tclk})
-VtrkBb trkBb 0 PULSE({vdd} 0 {d+8n} 0.5n 0.5n {tclk-6.5n} {2*tclk})
-VhldB hldB 0 PULSE({vdd} 0 {d+4n} 0.5n 0.5n {tclk+1.5n} {2*tclk})
-VhldBb hldBb 0 PULSE(0 {vdd} {d+4n} 0.5n 0.5n {tclk+1.5n} {2*tclk})
+* top-level wires: 20 fF per S/H net, 30 fF per CMFB net
+Cw1 trkA 0 20f
+Cw2 trkAb 0 20f
+Cw3 trkA_e 0 20f
+Cw4 trkA_eb 0 20f
+Cw5 hldA 0 20f
+Cw6 hldAb 0 20f
+Cw7 hldA_l 0 20f
+Cw8 hldA_lb 0 20f
+Cw9 trkB 0 20f
+Cw10 trkBb 0 20f
+Cw11 trkB_e 0 20f
+Cw12 trkB_eb 0 20f
+Cw13 hldB 0 20f
+Cw14 hldBb 0 20f
+Cw15 hldB_l 0 20f
+Cw16 hldB_lb 0 20f
+Cw17 p1 0 30f
+Cw18 p1b 0 30f
+Cw19 p2 0 30f
+Cw20 p2b 0 30f
 
-Xdut avdd 0 inp inn ytp ytn outp outn vcm ibn p1 p1b p2 p2b
-+ trkA trkAb trkA_e trkA_eb hldA hldAb trkB trkBb trkB_e trkB_eb hldB hldBb en_hv sah
+* CMFB switch gates of the two ota_int, channels at vcm
+XLp1a vcm p1 vcm 0 sg13_hv_nmos w=0.6u l=0.45u ng=1 m=8
+XLp1c vcm p1b vcm nwell sg13_hv_pmos w=1.2u l=0.4u ng=1 m=8
+XLp2a vcm p2 vcm 0 sg13_hv_nmos w=0.6u l=0.45u ng=1 m=8
+XLp2c vcm p2b vcm nwell sg13_hv_pmos w=1.2u l=0.4u ng=1 m=8
 
-* ---- loads: Rfb1||Rfb2 = 100 kohm per side to vcm (rppd), ADC 2 pF per side
+* en_hv and reset lines: the other blocks' gates and wire
+Cen en_hv 0 60f
+Crst rst_hv 0 20f
+Crstb rst_hvb 0 25f
+
+* loads: Rfb1||Rfb2 = 100 kohm per side to vcm (rppd)
 XRfbp ytp vcm 0 rppd w=0.5u l=196.8u b=0
 XRfbn ytn vcm 0 rppd w=0.5u l=196.8u b=0
-Vclk clk 0 PULSE(1 0 {tclk/2} 0.5n 0.5n {tclk/2-0.5n} {tclk})
-Vclkb clkb 0 PULSE(0 1 {tclk/2} 0.5n 0.5n {tclk/2-0.5n} {tclk})
-.model adcsw sw vt=0.5 vh=0 ron=10 roff=1e12
-Sadp outp adcp clkb 0 adcsw
-Sadn outn adcn clkb 0 adcsw
-Srsp adcp vadc clk 0 adcsw
-Srsn adcn vadc clk 0 adcsw
-Cadp adcp 0 2p
-Cadn adcn 0 2p
 
-* ---- operating point only (see header): DC feedback for the hold loop, DC CMFB
-Egp gpdc 0 vol='v(vcm)-0.5*(v(ytp)-v(ytn))'
-Egn gndc 0 vol='v(vcm)+0.5*(v(ytp)-v(ytn))'
-Lgp gpdc xdut.vgp 1e9
-Lgn gndc xdut.vgn 1e9
+* CMFB start: bench-only helper until 2 us
+* Hold ota_sh's cmfb node at its settled value v(ibn) + (output CM - vcm) while the sets start,
+* because the switched-capacitor CMFB at fs/2 needs about 40 periods from power-up.
 Ecm cmdc 0 vol='v(ibn)+0.5*(v(ytp)+v(ytn))-v(vcm)'
-Lcm cmdc xdut.xota.cmfb 1e9
-.nodeset v(ytp)={vdd/2} v(ytn)={vdd/2} v(xdut.xota.cmfb)=0.8 v(xdut.xota.md)={vdd-1}
-+ v(xdut.vgp)={vdd/2} v(xdut.vgn)={vdd/2} v(xdut.xota.x1p)={vdd-0.9} v(xdut.xota.x1n)={vdd-0.9} v(xdut.xota.tail)={vdd/2-0.8}
-* 1e15 ohm from every node to ground: helps the operating point converge at the slow corner
-.options rshunt=1e15
+Vcmon cmon 0 PWL(0 1 2u 1 2.001u 0)
+.model helpsw sw vt=0.5 vh=0 ron=1k roff=1e15
+* the node is xdut.xota.cmfb in the schematic, xdut.xota_cmfb in the extracted netlist; the
+* switch to the name that does not exist ends on a node of its own
+Scm cmdc xdut.xota.cmfb cmon 0 helpsw
+Scmx cmdc xdut.xota_cmfb cmon 0 helpsw
+
+* ADC as in benches/frame.inc: 2 pF per side; track switch open from CLK rising, reset from
+* 1 ns after it until CLK falls, tracking again 1 ns after CLK falls; 0.5 ns switch changes
+Vadc_trk adc_trk 0 PULSE(1 0 99.75n 0.5n 0.5n {tclk/2+0.5n} {tclk})
+Vadc_rst adc_rst 0 PULSE(0 1 100.75n 0.5n 0.5n {tclk/2-1.5n} {tclk})
+Badc_tp outp adcp I = (V(outp)-V(adcp)) * (1e-12 + 1e-2*max(V(adc_trk), 0))
+Badc_tn outn adcn I = (V(outn)-V(adcn)) * (1e-12 + 1e-2*max(V(adc_trk), 0))
+Badc_rp adcp adc_cm I = (V(adcp)-V(adc_cm)) * (1e-12 + 1e-2*max(V(adc_rst), 0))
+Badc_rn adcn adc_cm I = (V(adcn)-V(adc_cm)) * (1e-12 + 1e-2*max(V(adc_rst), 0))
+Cadc_p adcp 0 2p
+Cadc_n adcn 0 2p
 
 .control
 set num_threads=1
-save v(ytp) v(ytn) v(inp) v(inn) v(outp) v(outn)
-tran 0.05n 4.72u 0 0.25n
+save v(ytp) v(ytn) v(inp) v(inn) v(adcp) v(adcn) v(CLK) v(AVDD) v(DVDD) v(vcm)
++ v(trkA_e) v(trkB_e) v(hldA) v(hldB)
+let ks = 8
 let tc = 390.625e-9
-let dd = 10e-9
+let tend = 0.1e-6 + (ks + 13.1)*tc
+echo "sah_edges: transient to sample $&ks + 13"
+tran 0.05n $&tend 0 0.25n
+define mn(x, y) x - (x - y)*(x gt y)
+let np = length(time)
+let dh = v(DVDD)[np-1]/2
+let ah = v(AVDD)[np-1]/2
+let yd = v(ytp) - v(ytn)
+let ud = v(inp) - v(inn)
+let ad = v(adcp) - v(adcn)
 let fs = 0.8
-let yd = v(ytp)-v(ytn)
-let ud = v(inp)-v(inn)
-* held error: sample at k*T+d (+0.25 ns, mid trk_e edge), held value at (k+1)*T
-let ok = 1
-let t0 = 2*tc+dd+0.25e-9
-let t1 = 3*tc
-meas tran u_0a find ud at=$&t0
-meas tran y_0a find yd at=$&t1
-let t0 = 3*tc+dd+0.25e-9
-let t1 = 4*tc
-meas tran u_0b find ud at=$&t0
-meas tran y_0b find yd at=$&t1
-let t0 = 6*tc+dd+0.25e-9
-let t1 = 7*tc
-meas tran u_pa find ud at=$&t0
-meas tran y_pa find yd at=$&t1
-let t0 = 7*tc+dd+0.25e-9
-let t1 = 8*tc
-meas tran u_pb find ud at=$&t0
-meas tran y_pb find yd at=$&t1
-let t0 = 10*tc+dd+0.25e-9
-let t1 = 11*tc
-meas tran u_na find ud at=$&t0
-meas tran y_na find yd at=$&t1
-let t0 = 11*tc+dd+0.25e-9
-let t1 = 12*tc
-meas tran u_nb find ud at=$&t0
-meas tran y_nb find yd at=$&t1
-let e0 = 0.5*((y_0a-u_0a)+(y_0b-u_0b))
-let ep = 0.5*((y_pa-u_pa)+(y_pb-u_pb))
-let en = 0.5*((y_na-u_na)+(y_nb-u_nb))
+
+echo "sah_edges: held error at 0, +FS, -FS (samples ks+2, 3, 6, 7, 10, 11)"
+* sample k: input at the sampling set's trk_e falling (50%), held yt at CLK rising k+1
+let e0 = 0
+let ep = 0
+let en = 0
+foreach k 2 3 6 7 10 11
+  let tk = 0.1e-6 + (ks + $k)*tc - 20e-9
+  meas tran tck when v(CLK)=$&dh rise=1 td=$&tk
+  meas tran tsa when v(trkA_e)=$&ah fall=1 td=$&tck
+  meas tran tsb when v(trkB_e)=$&ah fall=1 td=$&tck
+  let ts = mn(tsa, tsb)
+  let tn = tck + tc - 20e-9
+  meas tran tcn when v(CLK)=$&dh rise=1 td=$&tn
+  meas tran us find ud at=$&ts
+  meas tran yh find yd at=$&tcn
+  let e = (yh - us)/2
+  if ($k lt 4)
+    let e0 = e0 + e
+  end
+  if ($k gt 4) and ($k lt 8)
+    let ep = ep + e
+  end
+  if ($k gt 8)
+    let en = en + e
+  end
+end
 let err0_mv = 1e3*e0
 let errp_mv = 1e3*ep
 let errn_mv = 1e3*en
 let err0_frac = e0/fs
 let errp_frac = ep/fs
 let errn_frac = en/fs
-let even_mv = 1e3*0.5*(ep+en)
-let gain_err = (ep-en)/(2*fs)
+let even_mv = 1e3*(ep + en)/2
+let gain_err = (ep - en)/(2*fs)
+
+echo "sah_edges: settling after the swap 0 to +FS (sample ks+4)"
+* from the new set's hld rising to the last exit from +-0.01% of FS (80 uV) of yt's value
+* 3 ns before CLK falls
+let tk = 0.1e-6 + (ks + 4)*tc - 20e-9
+meas tran tck when v(CLK)=$&dh rise=1 td=$&tk
+meas tran tha when v(hldA)=$&ah rise=1 td=$&tck
+meas tran thb when v(hldB)=$&ah rise=1 td=$&tck
+let ts = mn(tha, thb)
+meas tran tcf when v(CLK)=$&dh fall=1 td=$&tck
+let tf = tcf - 3e-9
+meas tran y_fin find yd at=$&tf
+let eabs = abs(yd - y_fin)
+meas tran t_last when eabs=80e-6 cross=last from=$&ts to=$&tf
+let settle_ns = 1e9*(t_last - ts)
+
+echo "sah_edges: kick area, steady holds at +FS (samples ks+6, 7) and -FS (samples ks+10, 11)"
+echo "  kick_p/n_frac: mean of yt - y_held from hold break to hold break over y_held, y_held at CLK rising"
+echo "  kick_adc_p/n_frac: mean of yt from CLK rising to CLK rising minus the ADC capacitors 0.3 ns before CLK rising, over the same"
+* kick_p/n_frac: mean of yt - y_held over a hold, from the old set's hld falling to the next,
+*   over y_held, y_held = yt at the next CLK rising (50%); one hold of each set, averaged
+* kick_adc_p/n_frac: the tone bench's reading of the same holds: mean of yt from CLK rising to
+*   CLK rising, minus the ADC capacitors' voltage 0.3 ns before that CLK rising, over the same
+foreach k 6 7 10 11
+  let tk = 0.1e-6 + (ks + $k)*tc - 20e-9
+  meas tran tck when v(CLK)=$&dh rise=1 td=$&tk
+  let tn = tck + tc - 20e-9
+  meas tran tcn when v(CLK)=$&dh rise=1 td=$&tn
+  meas tran tba when v(hldA)=$&ah fall=1 td=$&tck
+  meas tran tbb when v(hldB)=$&ah fall=1 td=$&tck
+  let ta = mn(tba, tbb)
+  meas tran tba when v(hldA)=$&ah fall=1 td=$&tcn
+  meas tran tbb when v(hldB)=$&ah fall=1 td=$&tcn
+  let tb = mn(tba, tbb)
+  meas tran yh find yd at=$&tcn
+  meas tran ym avg yd from=$&ta to=$&tb
+  let kick_$k = (ym - yh)/yh
+  let tr = tcn - 0.3e-9
+  meas tran yadc find ad at=$&tr
+  meas tran ymc avg yd from=$&tck to=$&tcn
+  let kadc_$k = (ymc - yadc)/yadc
+end
+let kick_p_frac = (kick_6 + kick_7)/2
+let kick_n_frac = (kick_10 + kick_11)/2
+let kick_adc_p_frac = (kadc_6 + kadc_7)/2
+let kick_adc_n_frac = (kadc_10 + kadc_11)/2
+
+echo "sah_edges: common mode of yt over the last period"
+let tk = 0.1e-6 + (ks + 11)*tc
+let tn = tk + tc
+let ycmv = v(ytp) + v(ytn)
+meas tran ycm avg ycmv from=$&tk to=$&tn
+meas tran vcmm avg v(vcm) from=$&tk to=$&tn
+let ytcm_mv = 1e3*(ycm/2 - vcmm)
+
 echo "err0_mv = $&err0_mv"
 echo "errp_mv = $&errp_mv"
 echo "errn_mv = $&errn_mv"
@@ -148,28 +212,11 @@ echo "errp_frac = $&errp_frac"
 echo "errn_frac = $&errn_frac"
 echo "even_mv = $&even_mv"
 echo "gain_err = $&gain_err"
-* settling after the swap 0 -> +FS (period 4)
-let ts = 4*tc+dd+6.25e-9
-let tf = 4*tc+tc/2-3e-9
-meas tran y_fin find yd at=$&tf
-let eabs = abs(yd-y_fin)
-meas tran t_last when eabs=80e-6 cross=last from=$&ts to=$&tf
-let settle_ns = 1e9*(t_last-ts)
 echo "settle_ns = $&settle_ns"
-* kick area in steady holds at +FS (period 6) and -FS (period 10)
-let ta = 6*tc+dd+4e-9
-let tb = 7*tc+dd+4e-9
-let th = 7*tc
-meas tran yh_p find yd at=$&th
-meas tran ym_p avg yd from=$&ta to=$&tb
-let kick_p_frac = (ym_p-yh_p)/yh_p
 echo "kick_p_frac = $&kick_p_frac"
-let ta = 10*tc+dd+4e-9
-let tb = 11*tc+dd+4e-9
-let th = 11*tc
-meas tran yh_n find yd at=$&th
-meas tran ym_n avg yd from=$&ta to=$&tb
-let kick_n_frac = (ym_n-yh_n)/yh_n
 echo "kick_n_frac = $&kick_n_frac"
+echo "kick_adc_p_frac = $&kick_adc_p_frac"
+echo "kick_adc_n_frac = $&kick_adc_n_frac"
+echo "ytcm_mv = $&ytcm_mv"
 .endc
 .end

@@ -1,26 +1,4 @@
-* ota_int -- fully differential two-stage Miller OTA with switched-capacitor CMFB
-* Used by: int1, int2.  Supply: AVDD 3.0-3.6 V.  Bias: 5 uA sunk at ibn.
-* Schematic figures, ibn = 5 uA (typ / slow / fast corner):
-*   bench ota_int_ol (2 pF per side, no resistive load): A0 79.8 / 81.5 / 78.2 dB, unity-gain
-*   frequency 27.4 / 38.4 / 23.2 MHz, AVDD current 83.5 / 85.5 / 84.5 uA (47 uA at slow with
-*   ibn 3 uA, 133 uA at fast with 7.5 uA), swing about vcm within 6 dB of A0 0.89 / 0.65 /
-*   0.89 V per side, input noise 20 Hz-20 kHz 6.1 / 5.2 / 6.8 uVrms (7.1 at tt, 85 C), off
-*   (en_hv low) 0.23 / 0.19 / 0.74 nA.
-*   bench loop_int1: PM 67.3 / 64.1 / 61.8 deg, loop crossover 25.5 / 38.0 / 21.2 MHz, CM PM
-*   73.6 / 68.7 / 79.0 deg, A0 with R2 load 73.3 / 76.0 / 70.6 dB.
-*   bench loop_int2: PM 70.7 / 75.6 / 65.9 deg, crossover 16.9 / 21.3 / 14.9 MHz, CM PM 72.3 /
-*   68.3 / 76.4 deg.
-* Stage 1: PMOS pair into NMOS loads in two parts: long, strongly inverted main loads on the
-* ibn bias (low gm, low 1/f noise), and weakly inverted CM loads whose gates sit at the
-* mid-point cm1 of two rppd resistors across x1p/x1n (local CMFB): diodes for the common
-* mode, they take the rest of the pair's current and hold x1 at ~0.67 V, where the second
-* stage works at a high gm/Id.
-* Stage 2: NMOS common source, PMOS loads driven by the SC CMFB node cmc.
-* SC CMFB: Cs from each output to cmc; Cr charged to (vbp - vcm) in p1, put between
-* output and cmc in p2, so cmc = vbp + (out_cm - vcm) in steady state.  vbp, the CMFB's
-* other reference, is the gate of the PMOS diode that carries the ibn copy.
-* Off (en_hv low): ibn and cm1 pulled to VSS, vbp and cmc pulled to AVDD, so every
-* current source is off; outputs are high-impedance (both output devices off).
+* ota_int -- two-stage Miller OTA for the integrators
 .subckt ota_int AVDD VSS inp inn outp outn vcm ibn p1 p1b p2 p2b en_hv
 * enable inverter (no static current)
 XMen_n en_hvb en_hv VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
@@ -38,6 +16,8 @@ XMoff_ibn ibn en_hvb VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMoff_vbp vbp en_hv AVDD AVDD sg13_hv_pmos w=1u l=0.4u ng=1
 
 * ---- stage 1 ----
+* PMOS pair into long main loads on ibn (low 1/f) and weakly inverted CM loads on cm1,
+* the mid-point of two rppd across x1 (local CMFB), which hold x1 near 0.67 V for stage 2
 * tail: 4 x the PMOS diode = 20 uA
 XMt tail vbp AVDD AVDD sg13_hv_pmos w=96u l=1u ng=8
 * input pair: 10 uA each, gm/Id ~ 16 (164 uS, weak inversion) for GBW and thermal noise;
@@ -58,6 +38,11 @@ XM3cb x1n cm1 VSS VSS sg13_hv_nmos w=20u l=4u ng=2
 XRcma x1p cm1 VSS rppd w=0.5u l=1536u b=0
 XRcmb x1n cm1 VSS rppd w=0.5u l=1536u b=0
 XMoff_cm1 cm1 en_hvb VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+* off: the PMOS pair's tail (its n-well) and drains to VSS, so none floats and no junction
+* is forward-biased; to AVDD the pair would conduct through the CM resistors (DR-16)
+XMoff_tail tail en_hvb VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMoff_x1p x1p en_hvb VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMoff_x1n x1n en_hvb VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 * ---- stage 2 ----
 * NMOS common source: ~27 uA per side at x1 = Vgs(M3c) ~ 0.67 V, gm ~ 440 uS (gm/Id 16);
@@ -75,6 +60,7 @@ XRza x1p zcp VSS rppd w=1u l=31u b=0
 XRzb x1n zcn VSS rppd w=1u l=31u b=0
 
 * ---- switched-capacitor CMFB (p1: refresh Cr; p2: Cr across Cs) ----
+* cmc settles to vbp + (output CM - vcm)
 * Cs 200 fF: 2 Cs against ~0.8 pF of M6 gates passes ~1/3 of the output CM to cmc
 XCsa cmc outp cap_cmim w=11.5u l=11.5u
 XCsb cmc outn cap_cmim w=11.5u l=11.5u

@@ -1,20 +1,10 @@
-* selaaf -- anti-aliasing front end: continuous-time delta-sigma loop with no quantizer,
-* closed through a ping-pong flip-around sample-and-hold (top level: wires and wire loads only).
-* Supplies: AVDD 3.0-3.6 V (analog), DVDD 1.08-1.32 V (core), VSS.
-* Pins: INP/INN from the instrumentation amplifier (1 kohm per side), OUTP/OUTN held samples to
-*   the ADC (2 pF per side), CLK 2.56 MHz and EN at DVDD level, READY at DVDD level.
-* Loop: u1 = a1/(sTs) (x - y), u2 = a2/(sTs) (u1 - y), y[n] = u2 sampled at CLK rising + d,
-*   held for one period at the tap yt, which feeds Rfb1/Rfb2; OUTP/OUTN follow yt through Ro (DR-1).
-* The wake-up sequencer rtl/seq.sv is core-domain logic. In simulation its logic runs in
-*   Icarus through ngspice's d_cosim beside this subcircuit (benches/frame.inc), on the ports
-*   seq_bias_ok (from the bias block, DVDD level), seq_int_rst and seq_ready (its logic outputs);
-*   its output drivers, kit standard cells on DVDD, are here, so lvlshift and the READY pin are
-*   driven by real gates.
+* selaaf -- anti-aliasing front end, top level
 .subckt selaaf AVDD DVDD VSS INP INN OUTP OUTN CLK EN READY seq_bias_ok seq_int_rst seq_ready
 
 * clocks and the domain crossings up (CLK, EN, int_rst); phases for both capacitor sets
 Xclk AVDD DVDD VSS CLK EN int_rst en_hv rst_hv rst_hvb p1 p1b p2 p2b
-+ trkA trkAb trkA_e trkA_eb hldA hldAb trkB trkBb trkB_e trkB_eb hldB hldBb clkgen
++ trkA trkAb trkA_e trkA_eb hldA hldAb hldA_l hldA_lb
++ trkB trkBb trkB_e trkB_eb hldB hldBb hldB_l hldB_lb clkgen
 
 * bias: three 5 uA references, vcm = AVDD/2, bias_ok (down-shifted to DVDD)
 Xbias AVDD DVDD VSS en_hv ibn_i1 ibn_i2 ibn_sh vcm seq_bias_ok bias
@@ -23,9 +13,12 @@ Xbias AVDD DVDD VSS en_hv ibn_i1 ibn_i2 ibn_sh vcm seq_bias_ok bias
 Xint1 AVDD VSS INP INN ytp ytn u1p u1n vcm ibn_i1 p1 p1b p2 p2b rst_hv rst_hvb en_hv int1
 Xint2 AVDD VSS u1p u1n ytp ytn u2p u2n vcm ibn_i2 p1 p1b p2 p2b rst_hv rst_hvb en_hv int2
 Xsah AVDD VSS u2p u2n ytp ytn OUTP OUTN vcm ibn_sh p1 p1b p2 p2b
-+ trkA trkAb trkA_e trkA_eb hldA hldAb trkB trkBb trkB_e trkB_eb hldB hldBb en_hv sah
++ trkA trkAb trkA_e trkA_eb hldA hldAb hldA_l hldA_lb
++ trkB trkBb trkB_e trkB_eb hldB hldBb hldB_l hldB_lb en_hv sah
 
-* the sequencer's output drivers (kit cells on DVDD): int_rst to its level shifter, READY to the pin
+* sequencer output drivers
+* The sequencer's logic (rtl/seq.sv) runs beside this cell in simulation, on the ports seq_*;
+* its drivers are kit cells here, so the int_rst shifter and READY see real gates.
 Xdrv_rst int_rst seq_int_rst DVDD VSS sg13g2_buf_1
 Xdrv_rdy READY seq_ready DVDD VSS sg13g2_buf_2
 
@@ -49,4 +42,22 @@ Cw_rst_hv rst_hv VSS 20f
 Cw_rst_hvb rst_hvb VSS 20f
 Cw_int_rst int_rst VSS 10f
 Cw_bias_ok seq_bias_ok VSS 10f
+
+* S/H phase nets, clkgen to sah (about 200 um each)
+Cw_trkA trkA VSS 20f
+Cw_trkAb trkAb VSS 20f
+Cw_trkA_e trkA_e VSS 20f
+Cw_trkA_eb trkA_eb VSS 20f
+Cw_hldA hldA VSS 20f
+Cw_hldAb hldAb VSS 20f
+Cw_hldA_l hldA_l VSS 20f
+Cw_hldA_lb hldA_lb VSS 20f
+Cw_trkB trkB VSS 20f
+Cw_trkBb trkBb VSS 20f
+Cw_trkB_e trkB_e VSS 20f
+Cw_trkB_eb trkB_eb VSS 20f
+Cw_hldB hldB VSS 20f
+Cw_hldBb hldBb VSS 20f
+Cw_hldB_l hldB_l VSS 20f
+Cw_hldB_lb hldB_lb VSS 20f
 .ends selaaf

@@ -10,7 +10,8 @@ period (a zero-order hold), so H(s) = a2/(sTs) + a1 a2/(sTs)^2 and, for a plain 
 The first relation is the unity-DC-gain condition (paper, eq. 23). This script:
   1. takes the NTF poles, derives a1 and a2, prints R and C for the integrators;
   2. discretises the loop exactly (states u1, u2 and the held y) for an RC scale from
-     0.75 to 1.3 and an excess hold delay td up to 5% of Ts, and shows it stable with
+     0.75 to 1.3 and an excess hold delay td up to 5% of Ts, with each loop resistor's
+     distributed delay (about RC/6 of the rppd line, DR-15) added, and shows it stable with
      its peak |NTF|;
   3. computes F_AA(f), the held-sample response to a tone at f (paper, eq. 18), its
      minimum aliasing suppression over k*fs +- fB, k = 1..10 (eq. 20, 25) and the
@@ -35,6 +36,7 @@ R_OHM = 200e3                   # loop resistors, rppd
 R_SOURCE_OHM = 1e3              # the instrumentation amplifier's source resistance per side
 RC_SCALES = np.round(np.arange(0.75, 1.3001, 0.05), 3)
 TD_FRACTIONS = (0.0, 0.025, 0.05)  # excess hold delay, fraction of Ts
+TAU_LINE_S = 12e-9              # one 200 kohm rppd line's delay (RC/6) at RC scale 1
 K_ALIAS = range(1, 11)
 
 
@@ -71,13 +73,24 @@ def held_input_step(A, B, t0, t1):
     return expm(A * (TS_S - t1)) @ E[:n, n]
 
 
+def line_delays(rc_scale, td_s):
+    """Delays of y into int1 and into int2. Each resistor delays by tau; the delay of R2 on u1
+    is moved onto int1's inputs (the same transfer from y and x to u2), so y reaches int1
+    after td + 2 tau and int2 after td + tau."""
+    tau = TAU_LINE_S * rc_scale
+    return td_s + 2 * tau, td_s + tau
+
+
 def loop_matrix(a1, a2, rc_scale, td_s):
     """Closed loop over one period. State s = [u1, u2, y_prev] sampled at nTs, where
-    y[n] = u2[n] becomes the feedback td after the sample; before that y[n-1] still acts."""
+    y[n] = u2[n] reaches each integrator a delay after the sample; before that y[n-1] acts."""
     A, B_y, _ = continuous_matrices(a1, a2, rc_scale)
     Phi = expm(A * TS_S)
-    G_old = held_input_step(A, B_y, 0.0, td_s)      # y[n-1] over [0, td)
-    G_new = held_input_step(A, B_y, td_s, TS_S)     # y[n] over [td, Ts)
+    G_old = np.zeros(2)
+    G_new = np.zeros(2)
+    for column, delay in zip((np.array([B_y[0], 0.0]), np.array([0.0, B_y[1]])), line_delays(rc_scale, td_s)):
+        G_old += held_input_step(A, column, 0.0, delay)     # y[n-1] over [0, delay)
+        G_new += held_input_step(A, column, delay, TS_S)    # y[n] over [delay, Ts)
     C = np.array([0.0, 1.0])
     M = np.zeros((3, 3))
     M[:2, :2] = Phi + np.outer(G_new, C)
@@ -99,6 +112,7 @@ def response(a1, a2, rc_scale, td_s, f_hz):
         N[:2, 2] = B_x
         N[2, 2] = w
         drive = expm(N * TS_S)[:2, 2]
+        drive = drive * np.exp(-w * line_delays(rc_scale, 0.0)[0])   # x through Rin1 and R2
         z = np.exp(w * TS_S)
         state = np.linalg.solve(z * np.eye(3) - M, np.concatenate([drive, [0.0]]))
         out[i] = state[1]       # y[n] = u2[n]

@@ -1,30 +1,27 @@
 #!/usr/bin/env python3
-"""Figures of selaaf's whole-circuit benches, from the waveforms a deck wrote.
-
-Held samples are what the ADC takes: the differential voltage on its sampling capacitors as
-CLK starts to rise, 0.3 ns before CLK's 50% crossing, where the capacitors have tracked
-OUTP/OUTN through the whole low phase and nothing that the CLK edge disturbs has reached them.
-The bench's ADC holds for only about 0.15 ns between its track switch opening and its reset
-switch closing (benches/frame.inc), less than the solver's steps there, so a read inside that
-hold falls on a step between the held and the reset value. Every window opens 40 us after READY rises; a run in
-which READY never rises, or that ends before its window does, gives no figure: this script
-then says why on stderr and exits non-zero (never a zero figure).
-
-Usage: python3 design/measure.py BENCH [FOLDER]
-  BENCH is tone, alias, alias_floor, dcgain, wakeup or supply; FOLDER holds the deck's files
-  (default: $SIGNOFF_DIR, where signoff runs the deck).
-Prints each figure once as 'name = value'.
-"""
+"""Figures of selaaf's whole-circuit benches."""
 import os
+import re
 import sys
 
 import numpy as np
 
+USAGE = """usage: python3 design/measure.py BENCH [FOLDER]
+  BENCH is tone, alias, alias_floor, dcgain, wakeup or supply; FOLDER holds what the deck wrote
+  (default: $SIGNOFF_DIR). Prints each figure once as 'name = value', or nothing and exits 1."""
+
 FS_HZ = 2.56e6
 TS_S = 1.0 / FS_HZ
 FS_V = 0.8                  # full scale, V peak differential
-SETTLE_S = 40e-6            # window opens this long after READY
-READ_BEFORE_S = 0.3e-9      # held sample read this long before CLK's 50% crossing
+SETTLE_S = 40e-6            # tone and alias windows open this long after READY
+DCGAIN_SETTLE_S = 10e-6     # dcgain windows open this long after READY and after the step
+DCGAIN_COUNT = 13           # held samples in each dcgain window (5 us)
+FINAL_S = 25e-6             # wakeup's final value is the mean over the run's last 25 us
+DRIFT_MAX = 2e-4            # ... refused if its two halves differ by more than 0.02% of it
+TONE_HZ = 10e3              # tone bench source: FS_V * sin(2 pi TONE_HZ t), from t = 0
+PHASE_MAX_DEG = 30.0
+ALIAS_FLOOR = 1e-8          # an alias 160 dB below its reference is no reading
+READ_AFTER_S = 0.5e-9       # held sample read this long after CLK's 50% crossing, in the ADC's hold
 
 
 class NoValue(Exception):
@@ -34,14 +31,13 @@ class NoValue(Exception):
 # ---- reading --------------------------------------------------------------------------
 
 def read_raw(path):
-    """ngspice binary or ascii rawfile (one real plot) -> {name: array}."""
+    """ngspice binary rawfile (one real plot) -> {name: array}."""
     with open(path, "rb") as f:
         data = f.read()
     head_end = data.find(b"Binary:\n")
-    binary = head_end >= 0
-    if not binary:
-        head_end = data.find(b"Values:\n")
     if head_end < 0:
+        if data.find(b"Values:\n") >= 0:
+            raise NoValue(f"{path}: ascii rawfiles are not read; set filetype=binary in the deck")
         raise NoValue(f"{path}: not an ngspice rawfile")
     header = data[:head_end].decode("latin-1").split("\n")
     nvars = npoints = None
@@ -54,18 +50,34 @@ def read_raw(path):
         elif line.startswith("Flags:") and "complex" in line:
             raise NoValue(f"{path}: complex data, expected a transient")
         elif line.startswith("Variables:"):
+            if nvars is None or i + nvars >= len(header):
+                raise NoValue(f"{path}: garbled header")
             names = [header[i + 1 + k].split()[1].lower() for k in range(nvars)]
-    if not names or not npoints:
-        raise NoValue(f"{path}: no variables or no points")
-    if binary:
-        body = data[head_end + len(b"Binary:\n"):]
-        values = np.frombuffer(body, dtype="<f8", count=nvars * npoints)
-        if values.size != nvars * npoints:
-            raise NoValue(f"{path}: truncated ({values.size} of {nvars * npoints} values)")
-        values = values.reshape(npoints, nvars)
-    else:
-        raise NoValue(f"{path}: ascii rawfiles are not read; set filetype=binary in the deck")
+    if not names or not npoints or names[0] != "time":
+        raise NoValue(f"{path}: no time, no variables or no points")
+    body = data[head_end + len(b"Binary:\n"):]
+    if len(body) < 8 * nvars * npoints:
+        raise NoValue(f"{path}: truncated ({len(body) // 8} of {nvars * npoints} values)")
+    values = np.frombuffer(body, dtype="<f8", count=nvars * npoints).reshape(npoints, nvars)
+    if not np.all(np.isfinite(values)):
+        raise NoValue(f"{path}: non-finite values in the waveforms")
+    if np.any(np.diff(values[:, 0]) <= 0):
+        raise NoValue(f"{path}: time does not increase")
     return {name: values[:, k].copy() for k, name in enumerate(names)}
+
+
+def side_values(folder, name):
+    """The 'name = number' lines that a deck wrote beside its rawfile; any other line is an error."""
+    values = {}
+    with open(os.path.join(folder, name)) as f:
+        for item in re.sub(r"\s*=\s*", "=", f.read()).split():
+            key, sep, value = item.partition("=")
+            if not sep or not key:
+                raise NoValue(f"{name}: '{item}' is not 'name = number'")
+            values[key] = float(value)
+    if not values:
+        raise NoValue(f"{name} is empty")
+    return values
 
 
 def signal(wave, *names):
@@ -104,12 +116,13 @@ def clock_edges(wave, share=0.5):
 
 
 def held(wave):
-    """(t_n, y_n): CLK rising instants and the ADC's sampling capacitors' differential voltage
-    as CLK starts to rise (DR-23)."""
+    """(t_n, y_n): CLK rising instants and the ADC's capacitors' differential voltage in the
+    middle of their hold, after the track switch has opened and before the reset switch
+    closes (benches/frame.inc; DR-23)."""
     t = wave["time"]
     clk_edges = clock_edges(wave)
     y = signal(wave, "v(adcp)") - signal(wave, "v(adcn)")
-    return clk_edges, np.interp(clk_edges - READ_BEFORE_S, t, y)
+    return clk_edges, np.interp(clk_edges + READ_AFTER_S, t, y)
 
 
 def window(t_n, y_n, start_s, count, what):
@@ -141,39 +154,58 @@ def kick_areas(wave, t_n, y_n):
     return period_means(t, yt, t_n) - y_n[1:]
 
 
+def run_time(folder, stem, wave):
+    """CPU seconds and simulated microseconds from the side file STEM.cpu, and their rate."""
+    side = side_values(folder, f"{stem}.cpu")
+    cpu_s, sim_us = side["cpu_s"], side["sim_us"]
+    if not (cpu_s > 0 and sim_us > 0):
+        raise NoValue(f"{stem}.cpu: cpu_s = {cpu_s}, sim_us = {sim_us} is not a run")
+    if abs(sim_us - 1e6 * wave["time"][-1]) > 0.01 * sim_us:
+        raise NoValue(f"{stem}.cpu: sim_us = {sim_us} but the rawfile ends at {wave['time'][-1]*1e6:.3f} us")
+    return [("cpu_s", cpu_s, ".1f"), ("sim_us", sim_us, ".3f"),
+            ("rate_min_per_100us", (cpu_s / 60) / (sim_us / 100), ".3f")]
+
+
 # ---- benches --------------------------------------------------------------------------
 
+def source_phase_deg(bin_1, t_first):
+    """Phase of the fundamental against the source's sin(2 pi f t), from its DFT bin over
+    samples taken from t_first on, wrapped to (-180, 180]."""
+    theta = np.angle(bin_1) + np.pi / 2 - 2 * np.pi * TONE_HZ * t_first
+    return float(np.degrees(np.angle(np.exp(1j * theta))))
+
+
 def tone(folder):
-    """10 kHz at FS: gain, THD, SINAD over one signal period (256 samples), and the kick area."""
+    """10 kHz at FS: gain (signed by its phase against the source), THD with H2 and H3, SINAD
+    over one signal period (256 samples), and the kick area."""
     wave = read_raw(os.path.join(folder, "tone.raw"))
+    figures = run_time(folder, "tone", wave)
     t_ready = ready_time(wave)
     t_n, y_n = held(wave)
     n = 256                                   # one 10 kHz period at 2.56 MHz
     tw, yw = window(t_n, y_n, t_ready + SETTLE_S, n + 1, "tone")
     spectrum = np.fft.rfft(yw[:n]) / (n / 2)
     fund = abs(spectrum[1])
-    harmonics = np.abs(spectrum[2:n // 2]) ** 2
-    rest = np.sum(np.abs(spectrum[2:n // 2]) ** 2) + 0.5 * abs(spectrum[n // 2]) ** 2
+    phase_deg = source_phase_deg(spectrum[1], tw[0])
+    if not abs(phase_deg) <= PHASE_MAX_DEG:
+        raise NoValue(f"the 10 kHz tone is {phase_deg:.1f} deg from its source (limit {PHASE_MAX_DEG:.0f}): "
+                      "OUTP and OUTN swapped, or the output inverted")
+    power = np.abs(spectrum) ** 2
+    rest = np.sum(power[2:n // 2]) + 0.5 * power[n // 2]
     kick = kick_areas(wave, tw, yw)
     kick_spec = np.fft.rfft(kick[:n]) / (n / 2)
-    print(f"t_ready_us = {t_ready*1e6:.3f}")
-    print(f"gain_db = {20*np.log10(fund / FS_V):.4f}")
-    print(f"thd_db = {10*np.log10(np.sum(harmonics[:8]) / fund**2):.2f}")
-    print(f"sinad_db = {10*np.log10(fund**2 / rest):.2f}")
-    print(f"kick_mean_uv = {np.mean(kick)*1e6:.2f}")
-    print(f"kick_lin_pct = {100*np.real(kick_spec[1] / spectrum[1]):.4f}")
-    print(f"kick_hd3_db = {20*np.log10(abs(kick_spec[3]) / fund + 1e-30):.2f}")
-
-
-def side_values(folder, name):
-    """name = value lines that a deck wrote beside its rawfile."""
-    values = {}
-    with open(os.path.join(folder, name)) as f:
-        for line in f:
-            if "=" in line:
-                key, value = line.split("=", 1)
-                values[key.strip()] = float(value)
-    return values
+    return figures + [
+        ("t_ready_us", t_ready * 1e6, ".3f"),
+        ("gain_db", 20 * np.log10(fund / FS_V), ".4f"),
+        ("phase_deg", phase_deg, ".3f"),
+        ("hd2_db", 10 * np.log10(power[2] / fund ** 2), ".2f"),
+        ("hd3_db", 10 * np.log10(power[3] / fund ** 2), ".2f"),
+        ("thd_db", 10 * np.log10(np.sum(power[2:10]) / fund ** 2), ".2f"),
+        ("sinad_db", 10 * np.log10(fund ** 2 / rest), ".2f"),
+        ("kick_mean_uv", np.mean(kick) * 1e6, ".2f"),
+        ("kick_lin_pct", 100 * np.real(kick_spec[1] / spectrum[1]), ".4f"),
+        ("kick_hd3_db", 20 * np.log10(abs(kick_spec[3]) / fund + 1e-30), ".2f"),
+    ]
 
 
 def tone_amplitude(t, v, f_hz, start_s, stop_s):
@@ -205,6 +237,7 @@ def alias(folder, floor=False):
     """The 2.54 MHz tone (alias at 20 kHz) against the 1 kHz reference, both in one run."""
     n = 128                                   # one 20 kHz alias period
     wave = read_raw(os.path.join(folder, "alias.raw"))
+    figures = run_time(folder, "alias", wave)
     side = side_values(folder, "alias.side")
     t_ready = ready_time(wave)
     t_n, y_n = held(wave)
@@ -213,12 +246,6 @@ def alias(folder, floor=False):
     t = wave["time"]
     pins = signal(wave, "v(inp)") - signal(wave, "v(inn)")
     tone_at_pins = tone_amplitude(t, pins, 2.54e6, tw[0], tw[-1])
-    print(f"t_ready_us = {t_ready*1e6:.3f}")
-    print(f"ref_mv = {ref*1e3:.4f}")
-    print(f"ref_quad_mv = {ref_quad*1e3:.4f}")
-    print(f"tone_at_pins_mv = {tone_at_pins*1e3:.3f}")
-    print(f"alias_uv = {a_alias*1e6:.3f}")
-    print(f"fit_residual_uv = {resid*1e6:.3f}")
     source = 2 * 0.125                        # differential peak of either tone
     if not abs(20 * np.log10(max(ref, 1e-30) / source)) <= 1:
         raise NoValue(f"the 1 kHz reference reads {ref*1e3:.3f} mV in phase, not within 1 dB of {source*1e3:.0f} mV")
@@ -228,115 +255,147 @@ def alias(folder, floor=False):
     else:
         if side["tone_v"] != source or not abs(20 * np.log10(max(tone_at_pins, 1e-30) / source)) <= 1:
             raise NoValue(f"the 2.54 MHz tone reads {tone_at_pins*1e3:.3f} mV at the pins, not within 1 dB of {source*1e3:.0f} mV")
-    if not (np.isfinite(a_alias) and a_alias > 0):
-        raise NoValue(f"alias amplitude {a_alias!r} is not a figure")
-    print(f"rejection_db = {20*np.log10(ref / a_alias):.2f}")
+    if not a_alias > ALIAS_FLOOR * ref:
+        raise NoValue(f"the alias reads {a_alias*1e6:.6f} uV, below any transient's numerical floor: "
+                      "a dead alias path or a wrong window")
+    return figures + [
+        ("t_ready_us", t_ready * 1e6, ".3f"),
+        ("ref_mv", ref * 1e3, ".4f"),
+        ("ref_quad_mv", ref_quad * 1e3, ".4f"),
+        ("tone_at_pins_mv", tone_at_pins * 1e3, ".3f"),
+        ("alias_uv", a_alias * 1e6, ".3f"),
+        ("fit_residual_uv", resid * 1e6, ".3f"),
+        ("rejection_db", 20 * np.log10(ref / a_alias), ".2f"),
+    ]
 
 
 def alias_floor(folder):
-    alias(folder, floor=True)
+    return alias(folder, floor=True)
 
 
 def dcgain(folder):
-    """+1/2 FS then -1/2 FS: gain against the open-circuit source, and the kick area at each."""
+    """+1/2 FS then -1/2 FS: signed gain against the open-circuit source, and the kick area at each."""
     wave = read_raw(os.path.join(folder, "dcgain.raw"))
+    figures = run_time(folder, "dcgain", wave)
+    t_step = side_values(folder, "dcgain.tstep")["tstep"]
     t_ready = ready_time(wave)
     t_n, y_n = held(wave)
-    with open(os.path.join(folder, "dcgain.tstep")) as f:
-        t_step = float(f.read().split()[-1])
-    count = 13                                # 5 us of samples
-    start_a = t_ready + SETTLE_S
-    if start_a + count * TS_S > t_step:
-        raise NoValue(f"READY at {t_ready*1e6:.2f} us leaves no settled +1/2 FS window before the step at {t_step*1e6:.1f} us")
-    ta, ya = window(t_n, y_n, start_a, count + 1, "dcgain +1/2 FS")
-    tb, yb = window(t_n, y_n, t_step + 15e-6, count + 1, "dcgain -1/2 FS")
-    gain = (np.mean(ya[:count]) - np.mean(yb[:count])) / FS_V
-    print(f"t_ready_us = {t_ready*1e6:.3f}")
-    print(f"gain_db = {20*np.log10(abs(gain)):.4f}")
-    print(f"offset_mv = {1e3*(np.mean(ya[:count]) + np.mean(yb[:count]))/2:.4f}")
+    count = DCGAIN_COUNT
+    ta, ya = window(t_n, y_n, t_ready + DCGAIN_SETTLE_S, count + 1, "dcgain +1/2 FS")
+    if ta[-1] > t_step:
+        raise NoValue(f"READY at {t_ready*1e6:.2f} us leaves no {count}-sample +1/2 FS window "
+                      f"between READY + 10 us and the step at {t_step*1e6:.2f} us")
+    tb, yb = window(t_n, y_n, t_step + DCGAIN_SETTLE_S, count + 1, "dcgain -1/2 FS")
+    mean_a, mean_b = np.mean(ya[:count]), np.mean(yb[:count])
+    gain = (mean_a - mean_b) / FS_V
+    if not gain > 0:
+        raise NoValue(f"the held samples go from {mean_a*1e3:.2f} to {mean_b*1e3:.2f} mV as the source "
+                      "steps down: OUTP and OUTN swapped, or the output inverted")
+    figures += [
+        ("t_ready_us", t_ready * 1e6, ".3f"),
+        ("gain_db", 20 * np.log10(gain), ".4f"),
+        ("offset_mv", 1e3 * (mean_a + mean_b) / 2, ".4f"),
+    ]
     for label, tw, yw in (("pos", ta, ya), ("neg", tb, yb)):
         kick = kick_areas(wave, tw, yw)
-        print(f"kick_{label}_ppm = {1e6*np.mean(kick)/FS_V:.2f}")
+        figures.append((f"kick_{label}_ppm", 1e6 * np.mean(kick) / FS_V, ".2f"))
+    return figures
 
 
 def wakeup(folder):
-    """EN rising to held samples within 0.1% of final; final from the last 50 us of the run,
-    which must not drift by more than 0.02% there (a run too short to settle gives no value)."""
+    """EN rising to held samples within 0.1% of final; final from the last 25 us of the run,
+    refused if its two halves differ by more than 0.02% of it (a run too short to settle)."""
     wave = read_raw(os.path.join(folder, "wakeup.raw"))
+    figures = run_time(folder, "wakeup", wave)
     t = wave["time"]
     t_en = rising_crossings(t, signal(wave, "v(en)"), half_dvdd(wave))
     if t_en.size == 0:
         raise NoValue("EN never rose")
     t_ready = ready_time(wave)
     t_n, y_n = held(wave)
-    tail = t_n >= t[-1] - 50e-6
-    if np.count_nonzero(tail) < 100:
-        raise NoValue("the run is too short for a 50 us final window")
+    final_from = t[-1] - FINAL_S
+    tail = t_n >= final_from
+    if np.count_nonzero(tail) < int(FINAL_S / TS_S) - 1:
+        raise NoValue(f"only {np.count_nonzero(tail)} held samples in the final {FINAL_S*1e6:.0f} us")
     final = np.mean(y_n[tail])
+    if not final > 0:
+        raise NoValue(f"the held samples settle at {final:.4f} V for a positive input: OUTP and OUTN swapped")
     halves = np.array_split(y_n[tail], 2)
-    drift = abs(np.mean(halves[1]) - np.mean(halves[0])) / abs(final)
-    if drift > 2e-4:
-        raise NoValue(f"held samples still drift by {drift*100:.4f}% over the last 50 us (limit 0.02%)")
-    outside = np.nonzero(np.abs(y_n - final) > 1e-3 * abs(final))[0]
+    drift = abs(np.mean(halves[1]) - np.mean(halves[0])) / final
+    if drift > DRIFT_MAX:
+        raise NoValue(f"held samples still drift by {drift*100:.4f}% over the last "
+                      f"{FINAL_S*1e6:.0f} us (limit {DRIFT_MAX*100:.2f}%)")
+    outside = np.nonzero(np.abs(y_n - final) > 1e-3 * final)[0]
     if outside.size == 0:
         raise NoValue("no sample is ever outside 0.1%: the output was never reset")
-    if outside[-1] + 1 >= t_n.size or t_n[outside[-1] + 1] > t[-1] - 50e-6:
+    if outside[-1] + 1 >= t_n.size or t_n[outside[-1] + 1] >= final_from:
         raise NoValue("the held samples enter the 0.1% band only inside the final window")
     t_settled = t_n[outside[-1] + 1]
-    print(f"t_ready_us = {(t_ready - t_en[0])*1e6:.3f}")
-    print(f"final_v = {final:.6f}")
-    print(f"drift_pct = {drift*100:.5f}")
-    print(f"t_us = {(t_settled - t_en[0])*1e6:.3f}")
+    return figures + [
+        ("t_ready_us", (t_ready - t_en[0]) * 1e6, ".3f"),
+        ("final_v", final, ".6f"),
+        ("drift_pct", drift * 100, ".5f"),
+        ("t_us", (t_settled - t_en[0]) * 1e6, ".3f"),
+    ]
 
 
 def supply(folder):
-    """AVDD current: off (EN low, CLK running; then DVDD absent), and active after READY."""
+    """AVDD current: off (EN low, CLK running; then DVDD absent) and the worse of the two, and
+    active over 32 periods from READY + 10 us."""
     wave = read_raw(os.path.join(folder, "supply.raw"))
+    figures = run_time(folder, "supply", wave)
     t = wave["time"]
     i_avdd = -signal(wave, "i(vavdd)")
-    with open(os.path.join(folder, "supply.times")) as f:
-        marks = dict(line.split("=") for line in f.read().split() if "=" in line)
-    marks = {k.strip(): float(v) for k, v in marks.items()}
+    marks = side_values(folder, "supply.times")
 
     def mean_over(a, b):
         inside = (t >= a) & (t <= b)
-        if np.count_nonzero(inside) < 3:
-            raise NoValue(f"no points between {a*1e6:.2f} and {b*1e6:.2f} us")
+        if a < t[0] or b > t[-1] or np.count_nonzero(inside) < 3:
+            raise NoValue(f"no run between {a*1e6:.2f} and {b*1e6:.2f} us")
         return period_means(t, i_avdd, np.array([a, b]))[0]
 
     periods = 8 * TS_S
     off_en = mean_over(marks["off_en_end"] - periods, marks["off_en_end"])
     off_dvdd = mean_over(marks["off_dvdd_end"] - periods, marks["off_dvdd_end"])
     t_ready = ready_time(wave)
-    start = t_ready + 10e-6
     t_n = clock_edges(wave)
-    edges = t_n[t_n >= start][:33]
+    edges = t_n[t_n >= t_ready + 10e-6][:33]
     if edges.size < 33:
         raise NoValue("the run ends before 32 whole periods after READY + 10 us")
     active = mean_over(edges[0], edges[-1])
-    print(f"t_ready_us = {(t_ready - marks['en_rise'])*1e6:.3f}")
-    print(f"off_en_ua = {off_en*1e6:.4f}")
-    print(f"off_nodvdd_ua = {off_dvdd*1e6:.4f}")
-    print(f"off_ua = {max(off_en, off_dvdd)*1e6:.4f}")
-    print(f"active_ma = {active*1e3:.4f}")
+    if not active > 0:
+        raise NoValue(f"the active AVDD current reads {active*1e3:.4f} mA")
+    return figures + [
+        ("t_ready_us", (t_ready - marks["en_rise"]) * 1e6, ".3f"),
+        ("off_en_ua", off_en * 1e6, ".4f"),
+        ("off_nodvdd_ua", off_dvdd * 1e6, ".4f"),
+        ("off_ua", max(off_en, off_dvdd) * 1e6, ".4f"),
+        ("active_ma", active * 1e3, ".4f"),
+    ]
 
 
-BENCHES = {"tone": tone, "alias": alias, "alias_floor": alias_floor, "dcgain": dcgain, "wakeup": wakeup, "supply": supply}
+BENCHES = {"tone": tone, "alias": alias, "alias_floor": alias_floor, "dcgain": dcgain,
+           "wakeup": wakeup, "supply": supply}
 
 
 def main(argv):
     if len(argv) < 2 or argv[1] not in BENCHES:
-        print(__doc__, file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     folder = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", "")
     if not folder or not os.path.isdir(folder):
         print(f"measure.py: no run folder (give one, or set SIGNOFF_DIR); got {folder!r}", file=sys.stderr)
         return 2
     try:
-        BENCHES[argv[1]](folder)
-    except (NoValue, OSError, KeyError, ValueError) as error:
+        figures = BENCHES[argv[1]](folder)
+        bad = [name for name, value, _ in figures if not np.isfinite(value)]
+        if bad:
+            raise NoValue(f"non-finite {', '.join(bad)}")
+    except (NoValue, OSError, KeyError, ValueError, IndexError) as error:
         print(f"measure.py {argv[1]}: no value: {error}", file=sys.stderr)
         return 1
+    for name, value, fmt in figures:
+        print(f"{name} = {value:{fmt}}")
     return 0
 
 

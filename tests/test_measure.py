@@ -1,20 +1,24 @@
-"""Tests of design/measure.py on waveforms written here (ngspice binary rawfiles made by the
-test itself): a run without READY, or too short for its window, gives no figure and a
-non-zero exit; the wake-up figure refuses a run whose final value still drifts (second
-review, case 1); a clean run gives the expected figures; the alias figure reads a planted
-alias beside its reference and refuses a dead or toneless run."""
+"""Tests of design/measure.py on planted runs."""
+import io
 import os
 import subprocess
 import sys
+from contextlib import redirect_stderr, redirect_stdout
 
 import numpy as np
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MEASURE = os.path.join(ROOT, "design", "measure.py")
+sys.path.insert(0, os.path.join(ROOT, "design"))
+import measure  # noqa: E402
+
 TS = 1 / 2.56e6
 DVDD = 1.2
+FS = 0.8
 
+
+# ---- planted runs -----------------------------------------------------------------------
 
 def write_raw(path, vectors):
     names = list(vectors)
@@ -27,17 +31,28 @@ def write_raw(path, vectors):
         f.write(np.column_stack([vectors[k] for k in names]).astype("<f8").tobytes())
 
 
-def clock_run(t_end, held_of_t, t_ready=20e-6, t_en=1e-6, pins_of_t=None, grid_s=None, kick_v=0.0):
-    """Waveforms of a run: CLK with 0.5 ns edges, READY rising at t_ready (or never, if None),
-    OUTP - OUTN equal to held_of_t(t_edge - TS) from each rising edge on, and the ADC's
-    capacitors as in benches/frame.inc: tracking OUTP - OUTN while CLK is low, holding for
-    0.05 ns after CLK's 50% crossing, then reset to AVDD/2 until CLK falls. kick_v is a kick
-    that each rising CLK edge puts on the capacitors from 0.2 ns before its 50% crossing until
-    the hold ends. pins_of_t gives INP - INN on a grid of grid_s."""
+def write_cpu(folder, stem, sim_us, cpu_s=900.0):
+    (folder / f"{stem}.cpu").write_text(f"sim_us = {sim_us:g}\ncpu_s = {cpu_s:g}\n")
+
+
+def clock_run(t_end, held_of_t, t_ready=20e-6, t_en=1e-6, pins_of_t=None, grid_s=None, kick_v=0.0,
+              yt_high_of_y=None, swap=False):
+    """Waveforms of a run: CLK with 0.5 ns edges centred on 100 ns + k TS, READY rising at
+    t_ready (never if None), OUTP - OUTN equal to held_of_t(edge - TS) from 5 ns after each
+    rising edge on (the S/H burst), and the ADC's capacitors as in benches/frame.inc: the
+    track switch opens over the CLK edge, the capacitors hold until 0.75 ns after its 50%
+    crossing, are reset to AVDD/2 over the next 0.5 ns, and track OUTP - OUTN again from
+    0.75 ns after CLK falls. The ADC so holds held_of_t(edge - 2 TS) at each rising edge.
+    kick_v: a kick on OUTP - OUTN from CLK's 50% crossing to 0.65 ns after it, while the
+    ADC's track switch opens and holds (DR-23). yt_high_of_y(y): what yt adds to y while CLK
+    is high (a kick area). pins_of_t: INP - INN on a grid of grid_s. swap: OUTP and OUTN
+    (and the ADC's, yt's) swapped."""
     edges = np.arange(100e-9, t_end, TS)
     falls = edges + TS / 2
-    marks = [edges - 0.3e-9, edges - 0.25e-9, edges - 0.2e-9, edges, edges + 0.05e-9, edges + 0.25e-9,
-             falls - 0.25e-9, falls + 0.25e-9, falls + 1e-9, [0.0, t_end]]
+    marks = [edges - 0.25e-9, edges - 1e-13, edges, edges + 0.25e-9, edges + 0.65e-9, edges + 0.75e-9,
+             edges + 1.25e-9, edges + 5e-9, edges + 5.5e-9, falls - 0.25e-9, falls + 0.25e-9,
+             falls + 0.75e-9, falls + 1.25e-9, [0.0, t_end],
+             [t_en, t_en + 1e-13] + ([t_ready, t_ready + 1e-13] if t_ready else [])]
     if grid_s:
         marks.append(np.arange(0.0, t_end, grid_s))
     t = np.unique(np.concatenate(marks))
@@ -53,64 +68,297 @@ def clock_run(t_end, held_of_t, t_ready=20e-6, t_en=1e-6, pins_of_t=None, grid_s
     clk[(k < 0) & (until >= 0.25e-9)] = 0.0
     clk *= DVDD
 
-    # OUTP - OUTN and the ADC's capacitors
-    y = np.where(k >= 0, held_of_t(edges[np.maximum(k, 0)] - TS), 0.0)
-    y_before = np.where(k >= 1, held_of_t(edges[np.maximum(k - 1, 0)] - TS), 0.0)
-    adc = np.where(since >= TS / 2 + 0.25e-9, y, 0.0)
-    adc = np.where(since < 0.05e-9, y_before, adc)
-    ramp = (since >= 0.05e-9) & (since < 0.25e-9)
-    adc = np.where(ramp, y_before * (1 - (since - 0.05e-9) / 0.2e-9), adc)
+    # OUTP - OUTN: the new held value from the S/H burst 5 ns after CLK rises
+    y_new = np.where(k >= 0, held_of_t(edges[np.maximum(k, 0)] - TS), 0.0)
+    y_old = np.where(k >= 1, held_of_t(edges[np.maximum(k - 1, 0)] - TS), 0.0)
+    burst = np.clip((since - 5e-9) / 0.5e-9, 0, 1)
+    y = np.where(k >= 0, y_old + (y_new - y_old) * burst, 0.0)
+    # the ADC's capacitors: hold y_old, reset, then track y_new after CLK falls
+    reset = np.clip((since - 0.75e-9) / 0.5e-9, 0, 1)
+    track = np.clip((since - TS / 2 - 0.75e-9) / 0.5e-9, 0, 1)
+    adc = np.where(since < TS / 2, y_old * (1 - reset), y_new * track)
     adc = np.where(k < 0, 0.0, adc)
-    adc = adc + kick_v * ((until <= 0.2e-9) | ((k >= 0) & (since < 0.05e-9)))
+    y = y + kick_v * ((k >= 0) & (since >= 0) & (since < 0.65e-9))
+    yt = y.copy()
+    if yt_high_of_y is not None:
+        yt = yt + np.where((k >= 0) & (since < TS / 2), yt_high_of_y(y_new), 0.0)
 
+    sign = -1 if swap else 1
     ready = np.zeros_like(t) if t_ready is None else np.where(t > t_ready, DVDD, 0.0)
     en = np.where(t > t_en, DVDD, 0.0)
     pins = pins_of_t(t) if pins_of_t else np.zeros_like(t)
     return {"time": t, "v(clk)": clk, "v(ready)": ready, "v(dvdd)": np.full_like(t, DVDD),
-            "v(en)": en, "v(adcp)": 1.65 + adc / 2, "v(adcn)": 1.65 - adc / 2,
-            "v(outp)": 1.65 + y / 2, "v(outn)": 1.65 - y / 2,
-            "v(xdut.ytp)": 1.65 + y / 2, "v(xdut.ytn)": 1.65 - y / 2,
+            "v(en)": en, "v(adcp)": 1.65 + sign * adc / 2, "v(adcn)": 1.65 - sign * adc / 2,
+            "v(outp)": 1.65 + sign * y / 2, "v(outn)": 1.65 - sign * y / 2,
+            "v(xdut.ytp)": 1.65 + sign * yt / 2, "v(xdut.ytn)": 1.65 - sign * yt / 2,
             "v(inp)": 1.65 + pins / 2, "v(inn)": 1.65 - pins / 2}
 
 
-def run(bench, folder):
-    return subprocess.run([sys.executable, MEASURE, bench, str(folder)], capture_output=True, text=True)
+class Done:
+    def __init__(self, returncode, stdout, stderr):
+        self.returncode, self.stdout, self.stderr = returncode, stdout, stderr
+
+
+def run(bench, folder, module=None):
+    """measure.main() on a folder; module is measure or a copy with a planted slip."""
+    out, err = io.StringIO(), io.StringIO()
+    with redirect_stdout(out), redirect_stderr(err):
+        code = (module or measure).main(["measure.py", bench, str(folder)])
+    return Done(code, out.getvalue(), err.getvalue())
 
 
 def figures(out):
     return {line.split("=")[0].strip(): float(line.split("=")[1]) for line in out.splitlines() if "=" in line}
 
 
-def test_tone_without_ready_gives_no_value(tmp_path):
-    write_raw(tmp_path / "tone.raw", clock_run(180e-6, lambda t: 0.8 * np.sin(2 * np.pi * 1e4 * t), t_ready=None))
-    done = run("tone", tmp_path)
-    assert done.returncode != 0
-    assert "READY never rose" in done.stderr
-    assert "gain_db" not in done.stdout
-
-
-def test_tone_too_short_gives_no_value(tmp_path):
-    write_raw(tmp_path / "tone.raw", clock_run(120e-6, lambda t: 0.8 * np.sin(2 * np.pi * 1e4 * t)))
-    done = run("tone", tmp_path)
-    assert done.returncode != 0
-    assert "run ends" in done.stderr
-
-
-def test_tone_clean_sine(tmp_path):
-    write_raw(tmp_path / "tone.raw", clock_run(180e-6, lambda t: 0.79 * np.sin(2 * np.pi * 1e4 * t)))
-    done = run("tone", tmp_path)
+def passes(done):
     assert done.returncode == 0, done.stderr
-    got = figures(done.stdout)
-    assert got["gain_db"] == pytest.approx(20 * np.log10(0.79 / 0.8), abs=1e-3)
-    assert got["thd_db"] < -100
+    return figures(done.stdout)
+
+
+def refuses(done, words=""):
+    assert done.returncode != 0, f"expected no value, got:\n{done.stdout}"
+    assert done.stdout == "", f"a refused run printed:\n{done.stdout}"
+    assert words in done.stderr, done.stderr
+
+
+# ---- tone -------------------------------------------------------------------------------
+
+def sine(amplitude, harmonics=()):
+    """held_of_t for a 10 kHz sine at the source's phase with (order, dB, phase) harmonics."""
+    def held_of_t(t):
+        w = 2 * np.pi * 1e4 * t
+        y = amplitude * np.sin(w)
+        for order, level_db, phase in harmonics:
+            y = y + amplitude * 10 ** (level_db / 20) * np.sin(order * w + phase)
+        return y
+    return held_of_t
+
+
+def tone_run(folder, held_of_t, t_end=180e-6, **kw):
+    write_raw(folder / "tone.raw", clock_run(t_end, held_of_t, **kw))
+    write_cpu(folder, "tone", t_end * 1e6)
+
+
+def case_tone_clean(folder, m=None):
+    tone_run(folder, sine(0.79))
+    got = passes(run("tone", folder, m))
+    assert got["gain_db"] == pytest.approx(20 * np.log10(0.79 / FS), abs=1e-4)
+    # the ADC holds the output of the period before: x two periods back
+    assert got["phase_deg"] == pytest.approx(-360 * 1e4 * 2 * TS, abs=0.01)
+    assert got["thd_db"] < -150
+    assert got["t_ready_us"] == pytest.approx(20, abs=1e-3)
+
+
+def case_tone_thd(folder, m=None):
+    print("planting H2 at -80 dB and H3 at -90 dB")
+    tone_run(folder, sine(0.79, [(2, -80, 0.3), (3, -90, 1.1)]))
+    got = passes(run("tone", folder, m))
+    assert got["hd2_db"] == pytest.approx(-80, abs=0.01)
+    assert got["hd3_db"] == pytest.approx(-90, abs=0.01)
+    assert got["thd_db"] == pytest.approx(10 * np.log10(1e-8 + 1e-9), abs=0.01)
+    assert got["sinad_db"] == pytest.approx(-10 * np.log10(1e-8 + 1e-9), abs=0.01)
+    assert got["gain_db"] == pytest.approx(20 * np.log10(0.79 / FS), abs=1e-4)
+
+
+def case_tone_window_opens_40us_after_ready(folder, m=None):
+    # Until one sample before READY + 40 us the held samples carry 10% of H3.
+    def held_of_t(t):
+        early = t < 20e-6 + 40e-6 - 2 * TS
+        return sine(0.79)(t) + np.where(early, 0.079 * np.sin(3 * 2 * np.pi * 1e4 * t), 0.0)
+    tone_run(folder, held_of_t)
+    got = passes(run("tone", folder, m))
+    assert got["thd_db"] < -150
+
+
+def case_tone_inverted(folder, m=None):
+    tone_run(folder, sine(-0.79))
+    refuses(run("tone", folder, m), "swapped")
+
+
+def case_tone_swapped(folder, m=None):
+    tone_run(folder, sine(0.79), swap=True)
+    refuses(run("tone", folder, m), "swapped")
+
+
+def case_tone_kick(folder, m=None):
+    # yt carries +0.04% of y while CLK is high: a kick area of 0.02% of y each period, on top
+    # of what the swap 5 ns after CLK rising leaves in a period counted from CLK rising.
+    base = folder / "without"
+    base.mkdir()
+    tone_run(base, sine(0.79))
+    without = passes(run("tone", base, m))
+    assert abs(without["kick_lin_pct"]) < 1e-3
+    tone_run(folder, sine(0.79), yt_high_of_y=lambda y: 4e-4 * y)
+    got = passes(run("tone", folder, m))
+    assert got["kick_lin_pct"] - without["kick_lin_pct"] == pytest.approx(0.02 * np.cos(2 * np.pi / 256), rel=2e-3)
+    assert abs(got["kick_mean_uv"]) < 0.5
+
+
+def case_tone_held_samples_miss_a_kick_at_the_clock_edge(folder, m=None):
+    # DR-23: a 0.4 mV kick around CLK's 50% crossing must not reach the held samples.
+    tone_run(folder, sine(0.79), kick_v=4e-4)
+    got = passes(run("tone", folder, m))
+    assert got["gain_db"] == pytest.approx(20 * np.log10(0.79 / FS), abs=1e-4)
+
+
+def case_run_time(folder, m=None):
+    tone_run(folder, sine(0.79))
+    write_cpu(folder, "tone", 180, cpu_s=1200)
+    got = passes(run("tone", folder, m))
+    assert got["cpu_s"] == 1200
+    assert got["sim_us"] == 180
+    assert got["rate_min_per_100us"] == pytest.approx(20 / 1.8, abs=1e-3)
+
+
+def test_tone_clean(tmp_path):
+    case_tone_clean(tmp_path)
+
+
+def test_tone_thd(tmp_path):
+    case_tone_thd(tmp_path)
+
+
+def test_tone_window_opens_40us_after_ready(tmp_path):
+    case_tone_window_opens_40us_after_ready(tmp_path)
+
+
+def test_tone_inverted_gives_no_value(tmp_path):
+    case_tone_inverted(tmp_path)
+
+
+def test_tone_swapped_outputs_give_no_value(tmp_path):
+    case_tone_swapped(tmp_path)
+
+
+def test_tone_kick_area(tmp_path):
+    case_tone_kick(tmp_path)
 
 
 def test_tone_held_samples_miss_a_kick_at_the_clock_edge(tmp_path):
-    # DR-23: a 0.4 mV kick around CLK's 50% crossing must not reach the held samples.
-    write_raw(tmp_path / "tone.raw", clock_run(180e-6, lambda t: 0.79 * np.sin(2 * np.pi * 1e4 * t), kick_v=4e-4))
-    done = run("tone", tmp_path)
+    case_tone_held_samples_miss_a_kick_at_the_clock_edge(tmp_path)
+
+
+def test_run_time_figures(tmp_path):
+    case_run_time(tmp_path)
+
+
+def test_tone_without_ready_gives_no_value(tmp_path):
+    tone_run(tmp_path, sine(0.8), t_ready=None)
+    refuses(run("tone", tmp_path), "READY never rose")
+
+
+def test_tone_too_short_gives_no_value(tmp_path):
+    tone_run(tmp_path, sine(0.8), t_end=120e-6)
+    refuses(run("tone", tmp_path), "run ends")
+
+
+def test_tone_run_time_of_another_run_gives_no_value(tmp_path):
+    tone_run(tmp_path, sine(0.79))
+    write_cpu(tmp_path, "tone", 170)
+    refuses(run("tone", tmp_path), "sim_us")
+
+
+def test_tone_nan_waveform_gives_no_value(tmp_path):
+    vectors = clock_run(180e-6, sine(0.79))
+    vectors["v(adcp)"][vectors["time"].size // 2] = np.nan
+    write_raw(tmp_path / "tone.raw", vectors)
+    write_cpu(tmp_path, "tone", 180)
+    refuses(run("tone", tmp_path), "non-finite")
+
+
+def test_tone_as_a_command(tmp_path):
+    tone_run(tmp_path, sine(0.79))
+    done = subprocess.run([sys.executable, MEASURE, "tone", str(tmp_path)], capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
-    assert figures(done.stdout)["gain_db"] == pytest.approx(20 * np.log10(0.79 / 0.8), abs=1e-4)
+    assert figures(done.stdout)["gain_db"] == pytest.approx(20 * np.log10(0.79 / FS), abs=1e-4)
+    tone_run(tmp_path, sine(-0.79))
+    done = subprocess.run([sys.executable, MEASURE, "tone", str(tmp_path)], capture_output=True, text=True)
+    assert done.returncode == 1 and done.stdout == ""
+
+
+# ---- dcgain -----------------------------------------------------------------------------
+
+T_STEP = 43e-6
+DC_END = 59e-6
+
+
+def dc_held(gain_db=0.0, offset=1e-3, t_ready=20e-6):
+    """+1/2 FS until T_STEP, then -1/2 FS, through a gain; 10% off until a sample before
+    each window opens (READY + 10 us, T_STEP + 10 us)."""
+    gain = 10 ** (gain_db / 20)
+
+    def held_of_t(t):
+        x = np.where(t < T_STEP, FS / 2, -FS / 2)
+        early = (t < t_ready + 10e-6 - 2 * TS) | ((t >= T_STEP) & (t < T_STEP + 10e-6 - 2 * TS))
+        return gain * x * np.where(early, 1.1, 1.0) + offset
+    return held_of_t
+
+
+def dc_run(folder, held_of_t, t_ready=20e-6, **kw):
+    write_raw(folder / "dcgain.raw", clock_run(DC_END, held_of_t, t_ready=t_ready, **kw))
+    (folder / "dcgain.tstep").write_text(f"tstep = {T_STEP}\n")
+    write_cpu(folder, "dcgain", DC_END * 1e6)
+
+
+def case_dcgain_known(folder, m=None):
+    print("planting a gain of -0.05 dB and a 1 mV offset")
+    dc_run(folder, dc_held(-0.05))
+    got = passes(run("dcgain", folder, m))
+    assert got["gain_db"] == pytest.approx(-0.05, abs=0.001)
+    assert got["offset_mv"] == pytest.approx(1.0, abs=1e-3)
+    assert got["t_ready_us"] == pytest.approx(20, abs=1e-3)
+
+
+def case_dcgain_reversed(folder, m=None):
+    dc_run(folder, dc_held(-0.05), swap=True)
+    refuses(run("dcgain", folder, m), "swapped")
+
+
+def case_dcgain_kick(folder, m=None):
+    # yt 80 uV above y while CLK is high: 40 uV of kick area, 50 ppm of FS, at both levels
+    dc_run(folder, dc_held(), yt_high_of_y=lambda y: 80e-6)
+    got = passes(run("dcgain", folder, m))
+    assert got["kick_pos_ppm"] == pytest.approx(50, abs=0.1)
+    assert got["kick_neg_ppm"] == pytest.approx(50, abs=0.1)
+
+
+def case_dcgain_ready_too_late(folder, m=None):
+    # READY + 10 us + 13 samples passes the step at 43 us
+    dc_run(folder, dc_held(t_ready=28.5e-6), t_ready=28.5e-6)
+    refuses(run("dcgain", folder, m), "no 13-sample")
+
+
+def test_dcgain_known_gain(tmp_path):
+    case_dcgain_known(tmp_path)
+
+
+def test_dcgain_reversed_sign_gives_no_value(tmp_path):
+    case_dcgain_reversed(tmp_path)
+
+
+def test_dcgain_kick_area(tmp_path):
+    case_dcgain_kick(tmp_path)
+
+
+def test_dcgain_ready_too_late_gives_no_value(tmp_path):
+    case_dcgain_ready_too_late(tmp_path)
+
+
+def test_dcgain_latest_ready(tmp_path):
+    # READY at 27.5 us: the window's 14th edge (its kick period's end) still falls before the step
+    dc_run(tmp_path, dc_held(-0.05, t_ready=27.5e-6), t_ready=27.5e-6)
+    assert passes(run("dcgain", tmp_path))["gain_db"] == pytest.approx(-0.05, abs=0.001)
+
+
+# ---- wakeup -----------------------------------------------------------------------------
+
+WAKE_END = 130e-6
+
+
+def wake_run(folder, held_of_t, t_end=WAKE_END):
+    write_raw(folder / "wakeup.raw", clock_run(t_end, held_of_t))
+    write_cpu(folder, "wakeup", t_end * 1e6)
 
 
 def review_case_1(t):
@@ -118,21 +366,126 @@ def review_case_1(t):
     return 0.6 * (1 + 0.01 * np.exp(-np.maximum(t - 1e-6, 0) / 100e-6))
 
 
-@pytest.mark.parametrize("t_end", [100e-6, 200e-6])
+def case_wakeup_review_case_1(folder, m=None):
+    # The 130 us run's last 25 us still drift by about 0.04% (limit 0.02%).
+    wake_run(folder, review_case_1)
+    refuses(run("wakeup", folder, m), "drift")
+
+
+def planted_wakeup(t_settle, high=1.05):
+    """Held samples read at edges before t_settle are high by a factor, exact from it on."""
+    return lambda t: 0.6 * np.where(t + 2 * TS < t_settle, high, 1.0)
+
+
+def case_wakeup_planted(folder, shift_s, m=None):
+    edge = 100e-9 + 100 * TS
+    t_settle = edge + shift_s
+    print(f"planting wake-up at {t_settle*1e6:.3f} us ({shift_s*1e6:+.1f} us from a CLK edge)")
+    wake_run(folder, planted_wakeup(t_settle))
+    got = passes(run("wakeup", folder, m))
+    t_read = got["t_us"] * 1e-6 + 1e-6
+    assert 0 <= t_read - t_settle < TS, f"read {t_read*1e6:.3f} us for {t_settle*1e6:.3f} us"
+    assert got["final_v"] == pytest.approx(0.6, abs=1e-9)
+
+
+def case_wakeup_late(folder, m=None):
+    # settled 35 us before the run ends: outside the final 25 us, so it is read
+    wake_run(folder, planted_wakeup(95e-6))
+    got = passes(run("wakeup", folder, m))
+    assert got["t_us"] == pytest.approx(94, abs=0.4)
+
+
+@pytest.mark.parametrize("t_end", [100e-6, WAKE_END])
 def test_wakeup_refuses_a_drifting_final_value(tmp_path, t_end):
-    # A 100 us run would take its last sample as final and print about 75 us; the bench's
-    # 200 us run still drifts by about 0.04% over its last 50 us.
-    write_raw(tmp_path / "wakeup.raw", clock_run(t_end, review_case_1))
-    done = run("wakeup", tmp_path)
-    assert done.returncode != 0
-    assert "drift" in done.stderr
+    if t_end == WAKE_END:
+        case_wakeup_review_case_1(tmp_path)
+    else:
+        wake_run(tmp_path, review_case_1, t_end)
+        refuses(run("wakeup", tmp_path), "drift")
 
 
 def test_wakeup_long_run_finds_the_true_time(tmp_path):
-    write_raw(tmp_path / "wakeup.raw", clock_run(1000e-6, review_case_1))
-    done = run("wakeup", tmp_path)
-    assert done.returncode == 0, done.stderr
-    assert figures(done.stdout)["t_us"] == pytest.approx(230, abs=3)
+    wake_run(tmp_path, review_case_1, 1000e-6)
+    assert passes(run("wakeup", tmp_path))["t_us"] == pytest.approx(230, abs=3)
+
+
+@pytest.mark.parametrize("shift_s", [0.2e-6, -0.2e-6])
+def test_wakeup_planted_time(tmp_path, shift_s):
+    case_wakeup_planted(tmp_path, shift_s)
+
+
+def test_wakeup_late(tmp_path):
+    case_wakeup_late(tmp_path)
+
+
+def test_wakeup_swapped_gives_no_value(tmp_path):
+    write_raw(tmp_path / "wakeup.raw", clock_run(WAKE_END, planted_wakeup(40e-6), swap=True))
+    write_cpu(tmp_path, "wakeup", 130)
+    refuses(run("wakeup", tmp_path), "swapped")
+
+
+def test_wakeup_settling_inside_the_final_window_gives_no_value(tmp_path):
+    # 0.15% high for the first two samples of the final 25 us: outside the band, inside the drift limit
+    wake_run(tmp_path, planted_wakeup(WAKE_END - 25e-6 + 0.5e-6, high=1.0015))
+    refuses(run("wakeup", tmp_path), "final window")
+
+
+# ---- supply -----------------------------------------------------------------------------
+
+SUPPLY_END = 88e-6
+
+
+def supply_run(folder, off_en_a, off_dvdd_a, active_a=0.45e-3, t_ready=50e-6):
+    """AVDD current: off_en_a with EN low (5-20 us), off_dvdd_a with DVDD absent (21.5-35 us),
+    10 uA elsewhere before READY; after it active_a +- 0.1 mA, high while CLK is high. A 10 uA
+    spike just before each 8-period off window."""
+    vectors = clock_run(SUPPLY_END, lambda t: np.zeros_like(t), t_ready=t_ready, grid_s=50e-9)
+    t = vectors["time"]
+    clk_high = vectors["v(clk)"] >= DVDD / 2
+    current = np.full_like(t, 10e-6)
+    current[(t >= 5e-6) & (t <= 20.2e-6)] = off_en_a
+    current[(t >= 21.5e-6) & (t <= 35.2e-6)] = off_dvdd_a
+    for end in (20e-6, 35e-6):
+        start = end - 8 * TS
+        current[(t > start - 1e-6) & (t < start - 0.1e-6)] = 10e-6
+    after = t > t_ready
+    current[after] = active_a + np.where(clk_high[after], 1e-4, -1e-4)
+    dvdd = np.interp(t, [0, 20e-6, 21e-6, 35e-6, 36e-6, 1], [DVDD, DVDD, 0, 0, DVDD, DVDD])
+    vectors.update({"i(vavdd)": -current, "v(dvdd)": dvdd})
+    write_raw(folder / "supply.raw", vectors)
+    (folder / "supply.times").write_text("off_en_end=20e-6 off_dvdd_end=35e-6 en_rise=38e-6\n")
+    write_cpu(folder, "supply", SUPPLY_END * 1e6)
+
+
+def case_supply_en_low_worse(folder, m=None):
+    supply_run(folder, 0.30e-6, 0.10e-6)
+    got = passes(run("supply", folder, m))
+    assert got["off_en_ua"] == pytest.approx(0.30, abs=1e-4)
+    assert got["off_nodvdd_ua"] == pytest.approx(0.10, abs=1e-4)
+    assert got["off_ua"] == pytest.approx(0.30, abs=1e-4)
+    assert got["active_ma"] == pytest.approx(0.45, abs=1e-4)
+    assert got["t_ready_us"] == pytest.approx(12, abs=1e-3)
+
+
+def case_supply_dvdd_absent_worse(folder, m=None):
+    supply_run(folder, 0.10e-6, 0.30e-6)
+    got = passes(run("supply", folder, m))
+    assert got["off_en_ua"] == pytest.approx(0.10, abs=1e-4)
+    assert got["off_nodvdd_ua"] == pytest.approx(0.30, abs=1e-4)
+    assert got["off_ua"] == pytest.approx(0.30, abs=1e-4)
+
+
+def test_supply_en_low_worse(tmp_path):
+    case_supply_en_low_worse(tmp_path)
+
+
+def test_supply_dvdd_absent_worse(tmp_path):
+    case_supply_dvdd_absent_worse(tmp_path)
+
+
+def test_supply_without_ready_gives_no_value(tmp_path):
+    supply_run(tmp_path, 0.1e-6, 0.1e-6, t_ready=100e-6)
+    refuses(run("supply", tmp_path), "READY")
 
 
 # ---- alias: the 2.54 MHz tone's 20 kHz alias and the 1 kHz reference in one run ----------
@@ -141,7 +494,7 @@ T_ZERO = 90e-6
 SOURCE = 0.25
 
 
-def alias_run(tmp_path, alias_v, ref_v=0.99 * SOURCE, ref_delay_s=0.0, tone_v=SOURCE, side_tone=SOURCE):
+def alias_run(folder, alias_v, ref_v=0.99 * SOURCE, ref_delay_s=0.0, tone_v=SOURCE, side_tone=SOURCE):
     def held_of_t(t):
         return (ref_v * np.sin(2 * np.pi * 1e3 * (t - T_ZERO - ref_delay_s))
                 + alias_v * np.sin(2 * np.pi * 20e3 * t + 0.7) + 2e-3)
@@ -149,60 +502,103 @@ def alias_run(tmp_path, alias_v, ref_v=0.99 * SOURCE, ref_delay_s=0.0, tone_v=SO
     def pins_of_t(t):
         return tone_v * np.sin(2 * np.pi * 2.54e6 * t) + SOURCE * np.sin(2 * np.pi * 1e3 * (t - T_ZERO))
 
-    write_raw(tmp_path / "alias.raw", clock_run(125e-6, held_of_t, t_ready=25e-6, pins_of_t=pins_of_t, grid_s=20e-9))
-    (tmp_path / "alias.side").write_text(f"tzero = {T_ZERO}\ntone_v = {side_tone}\n")
+    write_raw(folder / "alias.raw", clock_run(125e-6, held_of_t, t_ready=25e-6, pins_of_t=pins_of_t, grid_s=20e-9))
+    (folder / "alias.side").write_text(f"tzero = {T_ZERO}\ntone_v = {side_tone}\n")
+    write_cpu(folder, "alias", 125)
+
+
+def case_alias(folder, rejection_db, m=None):
+    print(f"planting an alias {rejection_db} dB below a 1 kHz reference delayed by 1 us")
+    alias_run(folder, 0.99 * SOURCE * 10 ** (-rejection_db / 20), ref_delay_s=1e-6)
+    got = passes(run("alias", folder, m))
+    assert got["rejection_db"] == pytest.approx(rejection_db, abs=0.05)
+    assert got["ref_mv"] == pytest.approx(247.5, rel=1e-3)
+    # the pins' 2.54 MHz on a 20 ns grid, linearly interpolated: about 1% low
+    assert got["tone_at_pins_mv"] == pytest.approx(250, rel=2e-2)
 
 
 @pytest.mark.parametrize("rejection_db", [66.0, 84.0, 100.0])
 def test_alias_reads_a_planted_alias(tmp_path, rejection_db):
-    print(f"planting an alias {rejection_db} dB below a 1 kHz reference delayed by 1 us")
-    alias_run(tmp_path, 0.99 * SOURCE * 10 ** (-rejection_db / 20), ref_delay_s=1e-6)
-    done = run("alias", tmp_path)
-    assert done.returncode == 0, done.stderr
-    got = figures(done.stdout)
-    assert got["rejection_db"] == pytest.approx(rejection_db, abs=0.05)
-    assert got["ref_mv"] == pytest.approx(247.5, rel=1e-3)
+    case_alias(tmp_path, rejection_db)
 
 
 def test_alias_refuses_a_dead_run(tmp_path):
     alias_run(tmp_path, 0.0, ref_v=0.0)
-    done = run("alias", tmp_path)
-    assert done.returncode != 0
-    assert "reference" in done.stderr
-    assert "rejection_db" not in done.stdout
+    refuses(run("alias", tmp_path), "reference")
 
 
 def test_alias_refuses_an_inverted_reference(tmp_path):
     alias_run(tmp_path, 1e-5, ref_v=-0.99 * SOURCE)
-    done = run("alias", tmp_path)
-    assert done.returncode != 0
-    assert "rejection_db" not in done.stdout
+    refuses(run("alias", tmp_path), "reference")
 
 
 def test_alias_refuses_a_run_without_its_tone(tmp_path):
     alias_run(tmp_path, 1e-9, tone_v=0.0)
-    done = run("alias", tmp_path)
-    assert done.returncode != 0
-    assert "2.54 MHz" in done.stderr
+    refuses(run("alias", tmp_path), "2.54 MHz")
+
+
+def test_alias_refuses_a_flat_run(tmp_path):
+    # DR-12: a run with no alias at all printed rejection inf
+    alias_run(tmp_path, 0.0)
+    refuses(run("alias", tmp_path))
 
 
 def test_alias_floor_refuses_a_run_with_the_tone(tmp_path):
     alias_run(tmp_path, 1e-5)
-    done = run("alias_floor", tmp_path)
-    assert done.returncode != 0
-    assert "floor" in done.stderr
+    refuses(run("alias_floor", tmp_path), "floor")
 
 
 def test_alias_floor_reads_without_the_tone(tmp_path):
     alias_run(tmp_path, 0.99 * SOURCE * 10 ** (-110 / 20), tone_v=0.0, side_tone=0.0)
-    done = run("alias_floor", tmp_path)
-    assert done.returncode == 0, done.stderr
-    assert figures(done.stdout)["rejection_db"] == pytest.approx(110, abs=0.1)
+    assert passes(run("alias_floor", tmp_path))["rejection_db"] == pytest.approx(110, abs=0.1)
 
 
-def test_alias_without_its_side_file_gives_no_value(tmp_path):
-    alias_run(tmp_path, 1e-5)
-    (tmp_path / "alias.side").unlink()
-    done = run("alias", tmp_path)
-    assert done.returncode != 0
-    assert "rejection_db" not in done.stdout
+# ---- missing, truncated and garbled inputs, for each bench -------------------------------
+
+def clean_folder(folder, bench):
+    if bench == "tone":
+        tone_run(folder, sine(0.79))
+    elif bench in ("alias", "alias_floor"):
+        alias_run(folder, 1e-5, tone_v=0.0 if bench == "alias_floor" else SOURCE,
+                  side_tone=0.0 if bench == "alias_floor" else SOURCE)
+    elif bench == "dcgain":
+        dc_run(folder, dc_held())
+    elif bench == "wakeup":
+        wake_run(folder, planted_wakeup(40e-6))
+    elif bench == "supply":
+        supply_run(folder, 0.1e-6, 0.2e-6)
+
+
+STEM = {"alias_floor": "alias"}
+SIDES = {"tone": [], "alias": ["alias.side"], "alias_floor": ["alias.side"], "dcgain": ["dcgain.tstep"],
+         "wakeup": [], "supply": ["supply.times"]}
+DAMAGES = [(bench, kind, name)
+           for bench in measure.BENCHES
+           for name in [f"{STEM.get(bench, bench)}.raw", f"{STEM.get(bench, bench)}.cpu"] + SIDES[bench]
+           for kind in ("missing", "truncated", "garbled")]
+
+
+def damage(path, kind):
+    data = path.read_bytes()
+    if kind == "missing":
+        path.unlink()
+    elif kind == "truncated":
+        path.write_bytes(data[:len(data) // 2] if path.suffix == ".raw" else b"")
+    elif path.suffix == ".raw":
+        head = data.index(b"Binary:\n")
+        path.write_bytes(data[:head].replace(b"No. Points:", b"No. Pints:") + data[head:])
+    else:
+        path.write_bytes(data.replace(b"=", b":", 1))
+
+
+@pytest.mark.parametrize("bench", list(measure.BENCHES))
+def test_clean_folder_passes(tmp_path, bench):
+    clean_folder(tmp_path, bench)
+    passes(run(bench, tmp_path))
+
+
+@pytest.mark.parametrize("bench, kind, name", DAMAGES)
+def test_damaged_input_gives_no_value(tmp_path, bench, kind, name):
+    clean_folder(tmp_path, bench)
+    damage(tmp_path / name, kind)
+    refuses(run(bench, tmp_path))

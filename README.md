@@ -14,8 +14,8 @@ rppd and cap_cmim of the kit.
 
 ```
  CLK, EN, int_rst (DVDD) ─► lvlshift ×3 ─► clk_hv, en_hv, rst_hv ;  bias_ok (AVDD-good AND started) ─► DVDD
-                             clkgen (AVDD): ÷2 picks set A/B, non-overlap, gated by en_hv
-                               │ p1 p2 (CMFB)        │ trkA trkA_e hldA / trkB trkB_e hldB
+                             clkgen (AVDD): ÷2 picks set A/B, ordered early/late phases, CMFB p1/p2 at fs/2 on CLK↓
+                               │ p1 p2 (CMFB)        │ trkX trkX_e hldX hldX_l (X = A, B; and complements)
  INP ─1k─┐   ┌──────────┐  u1 │ ┌──────────┐  u2    ▼ ┌────────────────────┐ yt  Ro
  INN ─1k─┴Rin┤ int1      ├─R2─┴─┤ int2      ├───────►│ sah: ping-pong     ├──┬──/\/──► OUTP/OUTN
              │ ota_int,C1│      │ ota_int,C2│        │ flip-around,ota_sh │  │      ADC 2 pF/side
@@ -26,63 +26,48 @@ rppd and cap_cmim of the kit.
 ```
 
 u1 = a1/(sTs)·(x − y), u2 = a2/(sTs)·(u1 − y), y[n] = u2 sampled at CLK↑ + d and held for one
-period. NTF poles at z = 0.55 (double): a1 = 0.2535, a2 = 0.7988; R = 200 kΩ, C1 = 7.70 pF,
-C2 = 2.445 pF per side (design/coeffs.py).
+period. NTF poles at z = 0.55 (double): a1 = 0.2535, a2 = 0.7988; R = 200 kΩ (four rppd
+segments), C1 = 7.70 pF, C2 = 2.445 pF per side (design/coeffs.py). The sample-and-hold core
+(sah with its ota_sh and both capacitor sets) is drawn (layout/sah.tcl); every other block is
+a schematic with estimated wire loads.
+
+![sah layout](doc/plots/sah_layout.png)
+
+The drawn core is 121 × 388 µm (47 000 µm²): the sixteen 0.25 pF Cs units interleaved A/B
+about a common centroid in a 6 × 6 array with a ring of dummies, ota_sh's input pair as a
+cross-quad, and the p and n halves mirrored. `signoff run signoff/sah.toml` passes DRC, LVS,
+capacitance extraction and its row (swap settling 92.9 / 102.1 / 84.6 ns extracted at typ /
+slow / fast, limit 150 ns; run by hand on 2026-12-23 on this commit's files).
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet): every analog block as kit
-transistors with estimated wire loads, the sequencer's logic in Icarus. "CI run" is `.ci/run`
-in a clean clone with an empty HOME on 2026-12-23 at commit b61b3e2 (its `make test` runs
-`signoff run signoff/selaaf.toml`); "block run" is `signoff sim` of the named bench at the
-named corner, run by hand. Held samples are the ADC's sampling capacitors read as CLK starts
-to rise (design/measure.py, DR-23). Corners: typ (tt, 3.3 V, 27 °C), slow (ss, 3.0 V, −40 °C,
-res/cap wcs), fast (ff, 3.6 V, 85 °C, res/cap bcs).
+Figures are marked **ext** (the drawn sample-and-hold extracted, the rest schematic) or
+**sch** (all schematic). "By hand" runs are `signoff sim signoff/selaaf.toml BENCH --corner C`
+on 2026-12-23 with this commit's circuits, one bench a run. The CI run's own figures for every
+row at every corner are in its log (`.ci/run`), and the table of the last one is below once
+it has run. Held samples are the ADC model's capacitors read 0.5 ns after CLK's 50% crossing,
+inside their 0.5 ns hold (design/measure.py, DR-23). Corners: typ (tt, 3.3 V, 27 °C), slow
+(ss, 3.0 V, −40 °C, res/cap wcs, DVDD 1.08 V), fast (ff, 3.6 V, 85 °C, res/cap bcs, DVDD
+1.32 V).
 
-| row (limit) | typ | slow | fast | run | state |
-|---|---|---|---|---|---|
-| tone.gain_db, function_typ and function (±0.5 dB) | −0.016 | −0.018 | −0.016 | CI run, bench tone | met |
-| tone.thd_db (≤ −66 dB; stretch ≤ −74) | −96.0 | −90.4 | −99.9 | CI run, bench tone | met, stretch met (schematic; the row asks for extracted) |
-| tone.sinad_db (no row) | 92.9 | 89.4 | 92.1 | CI run, bench tone | |
-| tone kick area: linear part, odd (HD3) part (DR-1; budget 0.02 %, −82 dB) | −0.013 %, −95.0 dB | −0.017 %, −89.3 dB | −0.014 %, −101.7 dB | CI run, bench tone | within budget |
-| alias.rejection_db (≥ 66 dB, aim 80) | 88.9 | 86.6 | 90.4 | CI run, bench alias (reltol 1e-3) | met, aim met (schematic; the row asks for extracted); see Alias rejection |
-| dcgain.gain_db, 5 mismatch samples (±0.2 dB) | −0.0063 … −0.0003 | −0.0024 … +0.0036 (samples 1, 2, 3, 5; sample 4 stopped at 0.67 µs) | −0.0107 … −0.0046 | CI run, bench dcgain | pending: one slow sample did not run |
-| wakeup.t_us at AVDD 3.0 / 3.6 V (≤ 100 µs) | 22.6 / 21.8 | 23.8 / 23.0 | 21.4 / 21.0 | CI run, bench wakeup | met |
-| READY after EN (target ≤ 40 µs) | 22.2 | 22.6 | 21.8 | CI run, bench wakeup (AVDD 3.0 V) | met |
-| supply.active_ma (≤ 0.7 mA, typ) | 0.432 | — | 0.580 | CI run, bench supply | met |
-| supply.off_ua (≤ 1 µA, fast): worst of EN low and DVDD absent | 0.0032 | — | 0.0114 | CI run, bench supply | met |
-| noise.in_uvrms (≤ 40 µV), an estimate from .noise | 23.2 | 20.6 | 25.1 | CI run, bench noise | met (schematic; the row asks for extracted) |
-| loop_int1.pm_deg (≥ 60°), cm_pm_deg (≥ 45°) | 67.3, 73.6 | 64.1, 68.7 | 61.8, 79.0 | CI run, bench loop_int1 | met |
-| loop_int2.pm_deg, cm_pm_deg | 70.7, 72.3 | 75.6, 68.3 | 65.9, 76.4 | CI run, bench loop_int2 | met |
-| loop_sh.pm_deg, cm_pm_deg (in hold) | 92.3, 71.7 | 98.6, 78.3 | 86.8, 65.8 | CI run, bench loop_sh | met |
-| startup.t_us (≤ 20 µs; EN rising, and a 1 ms AVDD ramp from 3.0 V) | 1.62 | 1.68 | 1.54 | CI run, bench startup | met |
-| response.min_suppression_db (≥ 80 dB, model) | — | — | — | none: no real-number model yet | pending; the ideal loop equations give 84.21 dB (design/coeffs.py) |
-| alias.model_agreement_db, logic and flow rows | — | — | — | not built yet | pending |
+The whole-circuit rows (tone, alias, dcgain, wakeup, supply, noise) and the phase-margin rows
+of this commit have not been through a sign-off yet: the next CI run gives them, at every
+corner, with the drawn sample-and-hold extracted. By hand so far: noise 23.33 µV at typ (ext,
+an estimate from .noise); dcgain at typ −0.0016 dB (ext, nominal, no mismatch).
 
-The main job's plot (`make demo`, run by hand on 2026-12-23 on commit e95570c's circuits and
-benches, schematic, typ): the held samples of the whole run and the spectrum of its 256-sample
-window (gain −0.016 dB, THD −96.0 dB, SINAD 92.9 dB).
-
-![held samples at typ](doc/plots/held_tone_typ.png)
-
-Block figures measured by hand (schematic, bench at each corner, typ / slow / fast):
+Block figures by hand (bench at each corner, typ / slow / fast):
 
 | block | figure | value | bench |
 |---|---|---|---|
-| ota_int | A0, unity-gain frequency (2 pF), AVDD current, input noise 20 Hz–20 kHz | 79.8 / 81.5 / 78.2 dB; 27.4 / 38.4 / 23.2 MHz; 83.5 / 85.5 / 84.5 µA; 6.1 / 5.2 / 6.8 µVrms | ota_int_ol |
-| int1 | loop crossover, released reset-switch leak at 0.4 V | 25.5 / 38.0 / 21.2 MHz (target 25: missed at fast); 0.004 / 0.0001 / 1.65 pA | loop_int1 |
-| int2 | loop crossover | 16.9 / 21.3 / 14.9 MHz (target 25: missed; a2 about 2.4% low from finite GBW, computed) | loop_int2 |
-| ota_sh | A0, AVDD current, slew rate | 73.6 / 74.7 / 71.6 dB; 221 / 218 / 224 µA; 27 / 33 / 26.5 V/µs | ota_sh_ol |
-| sah | swap settling to 0.01%, held gain error, kick area | 82.6 / 91.8 / 74.2 ns; −0.022 / −0.014 / −0.031 %; 0.025 / 0.020 / 0.032 % (budget 0.02 %) | sah_edges |
-| bias | output current, vcm, AVDD-good trip up/down, own current, off | 5.08 / 3.92 / 6.67 µA; 1.649 / 1.497 / 1.801 V; 2.69/2.57, 2.74/2.64, 2.69/2.54 V; 21.8 / 17.4 / 27.5 µA; 0.009 / 0.0001 / 0.81 nA | bias |
-| clkgen | CLK↑ to sample edge d, top-plate switch first by, hold break-to-make, AVDD current | 4.9 / 6.1 / 4.5 ns; 2.0 / 1.9 / 2.0 ns; 2.7 / 2.8 / 2.7 ns; 11.6 / 10.1 / 13.4 µA | clkgen |
-| lvlshift | delays up/down; out with DVDD absent (DR-9 corner: slow at AVDD 3.6 V) | 0.51/1.29, 0.86/1.78, 0.38/1.17 ns (DR-9: 1.05/1.77 ns); 0 V | lvlshift (before its pull-up became one device; not re-run) |
+| clkgen | CLK↑ to sample edge d; top plate first by; late hold copy after; break before make; CMFB edges from CLK↑; S/H phase edges (10–90 %); AVDD current; off | 6.20 / 7.40 / 5.76 ns; 1.42 / 1.40 / 1.42 ns; 1.33 / 1.35 / 1.31 ns; 2.02 / 2.08 / 1.95 ns; 187.2 / 185.6 / 187.8 ns; 0.53–0.82 ns; 8.9 / 8.0 / 10.1 µA; 1.4 / 0.3 / 3.5 nA | clkgen (sch) |
+| lvlshift | delay up / down; output edges; at the DR-9 corner (slow, AVDD 3.6 V, DVDD 1.08 V, −40 °C) | 0.52/1.56, 0.79/2.17, 0.43/1.39 ns; 0.44–0.81 ns; 0.92/2.12 ns | lvlshift (sch) |
+| sah | held gain error; swap settling to 0.01 %; kick area at +FS / −FS (DR-1 budget 0.02 %) | −0.021 / −0.027 / −0.019 % (sch); 90.5 / 99.2 / 81.9 ns (sch); −0.038/−0.038, −0.040/−0.040, −0.028/−0.028 % (sch); typ ext: +0.033 %, 93.0 ns, −0.072 / −0.030 % | sah_edges on clkgen's phases |
+| int1, int2, ota_sh | loop phase margins on the bias cell's current | see the table above (pm rows) | loop_int1, loop_int2, loop_sh (sch) |
 
-![loop response](doc/plots/response.png)
-
-The plot is the ideal loop (design/coeffs.py, equations, not the transistors): notches at every
-multiple of fs, 84.2 dB minimum suppression over k·fs ± 20 kHz, stable for an RC scale of
-0.75–1.3 and a hold delay up to 5% of Ts (worst pole |z| = 0.667).
+The kick area misses its budget of 0.02 %: most of it (about −0.031 %) is the dip of yt when
+the new set makes, the ADC's kick adds about −0.009 % (sah_edges, typ). It is an unshaped error
+(DR-1), but a linear part of −0.05 % moves the DC gain by only −0.004 dB; its odd part shows in
+THD, which the tone bench measures. It is on the pending list.
 
 ## Alias rejection
 

@@ -142,3 +142,25 @@ Each failure met while designing: symptom, cause, fix. Newest last.
   the solver's steps, and the power-up ramp is marginal (DR-16).
 - Fix: reverted; held samples are read as CLK starts to rise instead (above). The power-up
   stop stays open with DR-16.
+
+## Slow mismatch samples stopped in power-up (dcgain, slow, DR-16)
+- Symptom: with the S/H and OTA repairs of issue 6 in but the old clkgen, one of five slow
+  mismatch samples stopped with 'timestep too small' at 0.65-0.71 us (AVDD about 1.0 V,
+  DVDD 0.35 V); which sample stopped changed with any change to the deck, so the point is
+  numerically marginal. A source common mode that follows AVDD (so the inputs never sit above
+  the rail) did not help.
+- Cause: at the stop, the fastest nodes were all in clkgen (its early-to-late delay inverter,
+  the hold-target NOR, both flip-flops), sitting near AVDD/2 and flipping together as the EN
+  shifter's reset took hold in deep subthreshold, with unloaded internal nodes.
+- Fix: clkgen repaired for DR-13 and DR-22 (wire loads on every node, sized drivers, 0.3-1 ns
+  edges). With it all five slow samples ran the power-up to 4 us (short dcgain runs by hand,
+  2026-12-23). The full-length runs are the CI run's.
+
+## ota_sh_ol's hold-noise fixture lost its operating point (ota_sh_ol, typ)
+- Symptom: after ota_sh's sink grew to 26 units and its tail got an off-state clamp, the
+  design bench ota_sh_ol's third fixture (sah holding on static phases) no longer found an
+  operating point: gmin and source stepping failed over and over, and the run was stopped
+  after 15 minutes.
+- Cause: not found. The bench is a design aid that no row reads; the same hold is simulated
+  by loop_sh (phase margins) and noise (hold noise), which both converge.
+- Fix: none yet; the bench stays as it is and is not run in CI.

@@ -18,21 +18,20 @@ then on the pending list (signoff/pending) where it is a row, cell or fault.
 | DR-9 | level shifters sized at the wrong corner | lvlshift sized at AVDD 3.6 V, DVDD 1.08 V, −40 °C, ss (make lvlshift-dr9: 1.05 / 1.77 ns, before the pull-up change); sf and fs by hand; wakeup row at vdd 3.0 and 3.6 met at every corner in the CI run of 2026-12-23 | built |
 | DR-10 | cross-supply states had no safe default | lvlshift reads off without DVDD (lvlshift bench out_nodvdd_v); AVDD-good in bias_ok (bias bench trip points); supply.off_ua is the worst of EN low and DVDD absent; startup bench's 1 ms AVDD ramp; seq resets while EN or bias_ok is low | built; the logic bench dropping bias_ok mid-run: not yet (issue 3) |
 | DR-11 | the 1 kHz reference had no DFT bin | alias bench: one least-squares fit of the held samples at known frequencies, the 1 kHz reference at its known phase (zero crossing at 90 µs, the window's centre within 2 µs) with a quadrature term, and the 20 kHz alias; prints ref_mv, ref_quad_mv and fit_residual_uv; tests/test_measure.py plants an alias 66, 84 and 100 dB below a reference delayed by 1 µs | built |
-| R2-1 | the wake-up run ended at the 100 µs limit, so it could not report a miss | wakeup bench runs 200 µs (not the suggested 300 µs: six runs a sign-off must fit CI's time); final = mean of the last 50 µs; no value if the means of its two 25 µs halves differ by more than 0.02%; tests/test_measure.py plants the case (1% error decaying with 100 µs: 100 µs and 200 µs runs give no value, a 1 ms run gives 230 µs) | fixed |
+| R2-1 | the wake-up run ended at the 100 µs limit, so it could not report a miss | wakeup bench runs 130 µs (the revised run budget); final = mean of the last 25 µs; no value if its two halves differ by more than 0.02% of final; tests/test_measure.py plants the review's case (1% error decaying with 100 µs: refused at 130 µs) | fixed |
 
-| DR-12 | figures hide a swapped polarity and accept dead or non-finite runs | alias: the reference must read within 1 dB of 250 mV in phase (an inverted or dead run gives no value), the 2.54 MHz tone must reach the pins, the floor run must have none, a non-finite alias is no value; tests/test_measure.py plants each | alias built; signed tone and dcgain gains, non-finite checks elsewhere and the ten planted slips: not yet |
-| DR-13 | CMFB phases and every S/H edge in one burst at CLK↑ | not yet | not yet |
-| DR-14 | ota_sh's output sink not sized for the ADC's kick | not yet | not yet |
-| DR-15 | lumped rppd hides the loop resistors' delay | not yet | not yet |
-| DR-16 | power-up runs stop; tails float when off | not yet (seen again: doc/failures.md, a 2 ns ADC hold made supply at fast stop at 0.41 µs) | not yet |
-| DR-17 | one plate per Cs cannot be drawn common-centroid | not yet (sah not drawn) | not yet |
-| DR-18 | noise figure mostly the ADC's kT/C, not labelled an estimate | not yet | not yet |
-| DR-19 | phase-margin rows on an ideal 5 µA bias | not yet | not yet |
-| DR-20 | CI budget does not close; pip into the system Python | .ci/run installs numpy, scipy, matplotlib and pytest into build/venv (`make setup`) and prints the wall time and core-minutes of `make test`; alias runs one transient and its floor is out of CI | CI time measured, budget not met (README, Simulation speed) |
-| DR-21 | pending list, README and failure log disagree; stale block evidence | pending list, README and doc/failures.md agree on the alias bench, the dcgain sample and the clkgen CMFB edges as of this commit; block benches as CI rows: not yet | partly |
-| DR-22 | CLK level shifter's unloaded output is the steepest edge | not yet | not yet |
-| DR-23 | held samples interpolated inside a kick | design/measure.py reads the ADC's sampling capacitors 0.3 ns before CLK's 50% crossing, as CLK starts to rise; tests/test_measure.py plants a 0.4 mV kick around the crossing (test_tone_held_samples_miss_a_kick_at_the_clock_edge) | built; a read inside the ADC's own hold needs an ADC model whose hold the solver resolves (tried and reverted, doc/failures.md) |
-
+| DR-12 | figures hide a swapped polarity and accept dead or non-finite runs | design/measure.py: signed gains, the tone's phase checked against its source, dcgain's sign, any non-finite figure or waveform is no value, strict side files; alias reference within 1 dB in phase and the tone at the pins; tests/test_measure.py and tests/test_slips.py (138 tests): planted THD (H2 −80, H3 −90 dB), alias, dcgain −0.05 dB and a reversed sign, supply's worst-of in both orders, wake-up at ±0.2 µs, factor-2 slips, missing, truncated and garbled rawfiles and side files for every bench, and 22 slips planted in a copy of measure.py, each caught | built |
+| DR-13 | CMFB phases and every S/H edge in one burst at CLK↑ | clkgen: CMFB p1/p2 at fs/2 from a flip-flop on CLK↓, the S/H burst from about 4 ns after CLK↑, late hold copies, drivers for 0.5–1 ns edges at sah's gate loads and 20 fF wires; sah_edges runs on clkgen's real phases; the project's rows clk_cmfb_clear, clk_late_copy, clk_top_plate_first, clk_break_before_make, clk_sh_edge_fastest/slowest at every corner; a planted slip (tests/faults/clkgen_short_late_copy.patch) must fail clk_late_copy | built; measured by hand (README) and in every sign-off |
+| DR-14 | ota_sh's output sink not sized for the ADC's kick | ota_sh's sink 26 units (130 µA a side at typ, about 102 µA at slow); tone's kick area and thd on the extracted sah; iavdd_active | built; kick area over its budget (pending) |
+| DR-15 | lumped rppd hides the loop resistors' delay | int1, int2: each 200 kΩ rppd as four series segments; design/coeffs.py adds one line delay (RC/6, 12 ns at RC scale 1) per resistor to its stability and response check (y reaches int1 after td + 2τ, int2 after td + τ) and stays stable for RC 0.75–1.3 and td up to 5% of Ts (worst pole 0.656) | built |
+| DR-16 | power-up runs stop; tails float when off | off-state clamps: ota_int's PMOS pair tail and its drains to VSS, ota_sh's tail to VSS; the slow power-up stop diagnosed by short runs (doc/failures.md) and gone in five slow samples with the repaired clkgen; iavdd_off at fast; every whole-circuit row at slow in the sign-off | built; the full sign-off run decides (pending dc_gain until it does) |
+| DR-17 | one plate per Cs cannot be drawn common-centroid | Cs netlisted as four 0.25 pF units, sixteen in all, interleaved A/B in a 6 × 6 array with 20 dummies (layout/sah.tcl); ota_sh's pair split for a cross-quad; signoff/sah.toml: DRC, LVS and its row pass, and a planted open (tests/faults/sah_open_via.patch) must fail LVS | built |
+| DR-18 | noise figure mostly the ADC's kT/C, not labelled an estimate | benches/noise.sp and design/noise.py print each part (the ADC's kT/C through Ro, Cs kT/C shaped, each OTA, resistors, switches, bias, the 1 kΩ source apart) and say the figure is an estimate from .noise; sah comes from signoff's netlist, so the row reads the extracted sah | built; 23.33 µV at typ extracted (by hand) |
+| DR-19 | phase-margin rows on an ideal 5 µA bias | loop_int1, loop_int2, loop_sh take their OTA's bias from the bias cell at each corner and print ibn_ua | built |
+| DR-20 | CI budget does not close; pip into the system Python | .ci/run installs into build/venv; wake-up 130 µs, dcgain windows from READY + 10 µs (59 µs runs), one alias transient, the floor out of CI, dcgain, wakeup and supply at reltol 2e-3, `minutes` about twice each run; each whole-circuit run prints cpu_s, sim_us and its rate, and `make test` ends with design/runtime.py's sum | the rate is not met (pending ci-budget; README, Simulation speed) |
+| DR-21 | pending list, README and failure log disagree; stale block evidence | the block benches' design targets are rows of the project's configuration (clkgen, lvlshift at the DR-9 corner, sah_edges' kick area), measured in every sign-off; pending list, README and doc/failures.md agree as of this commit | built |
+| DR-22 | CLK level shifter's unloaded output is the steepest edge | lvlshift's outputs loaded and driven by sized inverters (0.44–0.81 ns at the corners, 0.42–0.63 ns at DR-9); every clkgen node carries a wire load, internal edges 0.31–0.98 ns at the corners; rows clk_sh_edge_fastest/slowest; the crossing runs of the tone bench are not run yet | partly: the crossings (sf, fs, AVDD and DVDD ends) not yet |
+| DR-23 | held samples interpolated inside a kick | the bench ADC's switches change over 0.5 ns on their own timed phases and hold for 0.5 ns (benches/frame.inc); design/measure.py reads the capacitors in the middle of that hold; tests/test_measure.py models the same ADC, with a kick planted on OUTP − OUTN while its track switch opens | built; a typ tone run read the hold and the tracked value 0.3 ns before the edge within 0.03 µV |
 R2-n: case n of the second review of the plan (cases found by reading the plan and the
 specification). Case 1 held for the plan: the plan's 100 µs wake-up run could not print more than
 99 µs, and took a still-moving last sample as final.
