@@ -14,7 +14,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 WHOLE    := tone alias dcgain wakeup supply
 BLOCKS   := loop_int1 loop_int2 loop_sh startup noise ota_int_ol ota_sh_ol sah_edges lvlshift clkgen bias
-.PHONY: all setup demo rtl layout coeffs test signoff signoff-sah pending $(WHOLE) $(BLOCKS) alias-floor wakeup-3v0 wakeup-3v6 lvlshift-dr9 clean
+.PHONY: all setup demo rtl layout coeffs test signoff signoff-sah crossings crossings-tone pending $(WHOLE) $(BLOCKS) alias-floor wakeup-3v0 wakeup-3v6 lvlshift-dr9 clean
 
 all: rtl layout coeffs
 
@@ -91,6 +91,27 @@ wakeup-3v6: rtl setup
 # DR-9: the level shifters at AVDD 3.6 V with DVDD 1.08 V, -40 C, slow.
 lvlshift-dr9:
 	signoff sim $(CONFIG) lvlshift --corner slow --at vdd=3.6 --schematic
+
+# The crossings of the specification's ranges outside the three corners (signoff/crossings.toml),
+# by hand and outside CI: each block's short bench, then the whole-circuit tone. Logs go to
+# build/crossings/.
+JOBS        ?= 2
+XBLOCKS     := lvlshift clkgen bias startup loop_int1 loop_int2 loop_sh sah_hold
+XSFS        := --corner sf_dvdd_low,sf_dvdd_high,fs_dvdd_low,fs_dvdd_high --at vdd=3.0,3.6 --at temp=-40,85
+XREST       := --corner ff_hot_3v0,ff_wcs,ss_bcs
+crossings: rtl setup layout
+	@mkdir -p build/crossings
+	for bench in $(XBLOCKS); do \
+	  echo "== $$bench at the crossings"; \
+	  signoff sim signoff/crossings.toml $$bench $(XSFS) -j $(JOBS) --out build/crossings/$$bench-sfs > build/crossings/$$bench-sfs.log 2>&1; \
+	  signoff sim signoff/crossings.toml $$bench $(XREST) -j $(JOBS) --out build/crossings/$$bench-rest > build/crossings/$$bench-rest.log 2>&1; \
+	  grep -c "^$$bench " build/crossings/$$bench-sfs.log build/crossings/$$bench-rest.log; \
+	done
+
+crossings-tone: rtl setup layout
+	@mkdir -p build/crossings
+	signoff sim signoff/crossings.toml tone $(XSFS) -j $(JOBS) --out build/crossings/tone-sfs | tee build/crossings/tone-sfs.log
+	signoff sim signoff/crossings.toml tone $(XREST) -j $(JOBS) --out build/crossings/tone-rest | tee build/crossings/tone-rest.log
 
 clean:
 	rm -rf build

@@ -43,17 +43,38 @@ slow / fast, limit 150 ns; run by hand on 2026-12-23 on this commit's files).
 
 Figures are marked **ext** (the drawn sample-and-hold extracted, the rest schematic) or
 **sch** (all schematic). "By hand" runs are `signoff sim signoff/selaaf.toml BENCH --corner C`
-on 2026-12-23 with this commit's circuits, one bench a run. The CI run's own figures for every
-row at every corner are in its log (`.ci/run`), and the table of the last one is below once
-it has run. Held samples are the ADC model's capacitors read 0.5 ns after CLK's 50% crossing,
+on 2026-12-23 with this commit's circuits, one bench a run. Held samples are the ADC model's capacitors read 0.5 ns after CLK's 50% crossing,
 inside their 0.5 ns hold (design/measure.py, DR-23). Corners: typ (tt, 3.3 V, 27 °C), slow
 (ss, 3.0 V, −40 °C, res/cap wcs, DVDD 1.08 V), fast (ff, 3.6 V, 85 °C, res/cap bcs, DVDD
 1.32 V).
 
-The whole-circuit rows (tone, alias, dcgain, wakeup, supply, noise) and the phase-margin rows
-of this commit have not been through a sign-off yet: the next CI run gives them, at every
-corner, with the drawn sample-and-hold extracted. By hand so far: noise 23.33 µV at typ (ext,
-an estimate from .noise); dcgain at typ −0.0016 dB (ext, nominal, no mismatch).
+The CI run is `.ci/run` in a clean clone with an empty HOME on 2026-12-23 at commit 7f848ac
+(the circuits, benches and scripts of this commit; its verdict was SIGNOFF FAIL only because the
+wakeup row below was not yet on the pending list). All whole-circuit figures are **ext**.
+
+| row (limit) | typ | slow | fast | state |
+|---|---|---|---|---|
+| tone.gain_db, function_typ and function (±0.5 dB) | −0.0150 | −0.0173 | −0.0150 | met |
+| tone.thd_db (≤ −66 dB; stretch ≤ −74) | −111.2 | −95.9 | −119.9 | met, stretch met |
+| tone.sinad_db (no row) | 92.5 | 92.8 | 91.1 | |
+| tone kick area: linear part, odd (HD3) part (DR-1 budget 0.02 %, −82 dB) | −0.0234 %, −118.5 dB | −0.0236 %, −100.4 dB | −0.0226 %, −111.0 dB | linear part over budget |
+| alias.rejection_db (≥ 66 dB, aim 80) | 81.33 | 82.35 | 80.96 | met, aim met |
+| dcgain.gain_db, 5 mismatch samples (±0.2 dB) | −0.0040 … +0.0028 | −0.0001 … +0.0067 | −0.0087 … −0.0020 | met, all 15 runs |
+| wakeup.t_us at AVDD 3.0 / 3.6 V (≤ 100 µs) | 22.6 / 22.2 | 24.6 / no value | 21.4 / 21.0 | pending: slow at 3.6 V stopped at 52.45 µs |
+| READY after EN (target ≤ 40 µs), AVDD 3.0 V | 22.2 | 23.0 | 21.8 | met |
+| supply.active_ma (≤ 0.7 mA, typ) | 0.537 | — | (0.717, not a row) | met |
+| supply.off_ua (≤ 1 µA, fast): worst of EN low and DVDD absent | 0.0042 | — | 0.0132 | met |
+| noise.in_uvrms (≤ 40 µV), an estimate from .noise | 23.33 | 20.86 | 24.92 | met |
+| loop_int1 pm_deg (≥ 60°), cm_pm_deg (≥ 45°), on the bias cell's current | 69.8, 73.2 | 72.6, 73.3 | 65.7, 72.8 | met (sch) |
+| loop_int2 pm_deg, cm_pm_deg | 72.3, 72.2 | 73.7, 72.4 | 70.9, 71.5 | met (sch) |
+| loop_sh pm_deg, cm_pm_deg (in hold) | 101.3, 78.3 | 102.3, 81.4 | 100.2, 75.2 | met (sch) |
+| startup.t_us (≤ 20 µs) | 1.53–1.71 over the corners | | | met (sch) |
+| the project's clkgen and lvlshift rows (signoff/selaaf.toml) | | | | all met (sch): d ≤ 7.40 ns, top plate first ≥ 1.40 ns, late copy ≥ 1.31 ns, break before make ≥ 1.95 ns, CMFB edges ≥ 185.6 ns from CLK↑, S/H edges 0.53–0.82 ns, shifter at DR-9 0.92 / 2.12 ns |
+| sah_edges kick area at +FS / −FS (the project's rows, ±0.02 %) | | | | missed: −0.062 to −0.081 % / −0.026 to −0.031 % (ext), pending |
+| response.min_suppression_db, model_agreement, logic and flow rows | — | — | — | not built yet (pending) |
+
+CI time: `make test` took 68.7 minutes wall and 390.6 core-minutes on 8 cores, over the 60
+minutes and 300 core-minutes of the budget (pending; Simulation speed).
 
 Block figures by hand (bench at each corner, typ / slow / fast):
 
@@ -75,56 +96,87 @@ The alias bench drives a 0.5 Vpp differential tone at 2.54 MHz and, in the same 
 same tone at 1 kHz as the reference (d_cosim's sequencer cannot run a second transient). Its
 alias lands at fs − 2.54 MHz = 20 kHz. One least-squares fit of the 128 held samples of one
 20 kHz period, 40 µs after READY, separates the alias (sine and cosine at 20 kHz) from the
-reference (at its known phase, rising through zero at 90 µs, near the window's centre, plus a
-quadrature term and an offset). The run gives no value unless the reference reads within 1 dB
-of the source's 250 mV in phase and the 2.54 MHz tone reaches the pins within 1 dB.
+reference (at its known phase, rising through zero at 90 µs, plus a quadrature term and an
+offset). The run gives no value unless the reference reads within 1 dB of the source's 250 mV
+in phase and the 2.54 MHz tone reaches the pins within 1 dB.
 
-Runs by hand on 2026-12-23 (`signoff sim signoff/selaaf.toml alias --corner C --schematic`,
-commit e95570c's circuits and benches, schematic; the reltol 1e-4 run with the deck's `option reltol=1e-3` removed):
+CI run of 2026-12-23, commit 7f848ac (extracted sah), and the floor by hand (`make
+alias-floor`, the same circuits):
 
 | run | reltol | reference (mV) | alias (µV) | fit residual (µV) | rejection (dB) |
 |---|---|---|---|---|---|
-| typ | 1e-3 | 249.91 | 8.94 | 2.84 | 88.93 |
-| slow | 1e-3 | 250.01 | 11.67 | 1.85 | 86.62 |
-| fast | 1e-3 | 249.78 | 7.58 | 4.79 | 90.36 |
-| typ, numerical floor (2.54 MHz off, `make alias-floor`) | 1e-3 | 249.91 | 0.32 | 0.44 | 117.97 |
-| typ | 1e-4 | 249.91 | 11.61 | 2.65 | 86.66 |
+| typ | 1e-3 | 249.93 | 21.44 | 4.25 | 81.33 |
+| slow | 1e-3 | 250.05 | 19.07 | 1.76 | 82.35 |
+| fast | 1e-3 | 249.82 | 22.36 | 7.99 | 80.96 |
+| typ, numerical floor (2.54 MHz off) | 1e-3 | 249.94 | 0.056 | 0.30 | 132.98 |
 
-Every corner meets the 66 dB row and the 80 dB aim (DR-3). The ideal loop equations give
-84.2 dB at fs − 20 kHz (design/coeffs.py). The floor with the tone off lies 29 dB below the
-typ figure, so the bench runs at reltol 1e-3. The floor does not bound errors that follow the
-tone, though: the same typ run at reltol 1e-4 reads the alias 2.3 dB higher (86.7 dB), so
-the transistor figure carries at least that much numerical uncertainty. A run with the bench
-ADC holding its sample for 2 ns (read inside the hold) gave 88.75 dB at typ, against 88.93 dB
-read as CLK starts to rise (doc/failures.md).
+Every corner meets the 66 dB row and the 80 dB aim (DR-3), with 1 dB to spare at fast. The
+ideal loop equations give 84.2 dB (design/coeffs.py). On the schematic sah with the earlier
+clkgen and bench ADC the same bench read 86.6–90.4 dB (CI run of commit b61b3e2), so the drawn
+sample-and-hold, the new clock phases or the new ADC model cost 5–9 dB; which of them does is
+not yet separated (the model's agreement in the next issue needs that answer). The floor with
+the tone off lies 52 dB below the typ figure at the bench's reltol 1e-3, so the bench stays at
+1e-3; the schematic typ run moved by 2.3 dB between reltol 1e-3 and 1e-4 (last issue), which
+the floor does not bound.
+
+## Crossings
+
+The locked corners pair slow with cold and fast with hot. signoff/crossings.toml holds the
+other ends of the specification's ranges: sf and fs at AVDD 3.0 and 3.6 V, −40 and 85 °C and
+DVDD 1.08 and 1.32 V (16 points), ff hot at AVDD 3.0 V, and the passives at wcs with ff and
+at bcs with ss. `make crossings` runs every block's short bench there (by hand, outside CI,
+2026-12-23, this commit's circuits, sch except sah_hold ext):
+
+| bench | worst over the 19 crossings | row or target |
+|---|---|---|
+| lvlshift | delay 0.92 ns up, 2.13 ns down; edges 0.34–1.02 ns; out with DVDD absent ≤ 0.1 µV | ≤ 3 ns; 0.3–1 ns; EN off |
+| clkgen | d ≤ 8.36 ns; top plate first ≥ 1.07 ns; late copy ≥ 0.999 ns (sf, 3.6 V, −40 °C); break before make ≥ 1.50 ns | late copy misses 1 ns by 1 ps (listed) |
+| bias | current 4.27–6.63 µA; AVDD-good trip up 2.45–2.95 V (2.95 V at ss with bcs passives, 50 mV under AVDD's minimum) | |
+| startup | 1.10–2.01 µs | ≤ 20 µs |
+| loop_int1, loop_int2 | PM ≥ 64.6° / 69.1°, CM PM ≥ 70.4° / 69.6° | ≥ 60°, ≥ 45° |
+| loop_sh | PM ≥ 98.5°, CM PM ≥ 65.1°; the operating point failed at fs, 3.6 V, −40 °C, DVDD 1.32 V (listed) | ≥ 60°, ≥ 45° |
+| sah_hold (ext) | swap settling ≤ 104 ns; held gain error −0.011 to −0.028 % | ≤ 150 ns |
+
+The whole-circuit tone at the crossings is not run yet but for the three started by hand
+(pending crossing-tone).
 
 ## Simulation speed (DR-5, DR-20)
 
-The plan's first budget (DR-5) was 100 µs of whole-circuit transient in at most 2.5 minutes on
-one core. The revised budget (DR-20) is about 6 minutes per 100 µs, and CI at most 60 minutes
-wall on 8 cores and 300 core-minutes in all. The first two are not met:
+The revised run budget (DR-20) is about 6 minutes of one core per 100 µs of whole-circuit
+transient, and CI at most 60 minutes wall on 8 cores and 300 core-minutes in all. **Neither is
+met.** Each whole-circuit run now prints its CPU seconds and simulated microseconds (cpu_s,
+sim_us, rate_min_per_100us; `make test` ends with design/runtime.py's sum over the sign-off).
 
-- Measured in the CI run (each ngspice run on one core, eight at a time, reltol 1e-3, 5 ns
-  maximum step; wall time of each run): tone 170 µs in 1257–1289 s, alias 125 µs in 949–969 s,
-  wakeup 200 µs in 1249–1495 s, dcgain 97 µs in 603–651 s, supply 88 µs in 351–380 s. That is
-  10.4–12.9 minutes per 100 µs for the runs with the sampling loop running (supply, mostly
-  powered down, 6.6–7.2), **4.2–5.2 times the first budget and 1.7–2.1 times the revised
-  one**. The alias bench alone on an idle machine ran 125 µs in 834 s of CPU (11.1 minutes per
-  100 µs); at reltol 1e-4 it took 1811 s (24.1 minutes per 100 µs).
-- Why: every device is a PSP 103.6 or r3_cmc model through OSDI, about 2.5 ms per Newton
-  iteration for the ~300 devices of the whole circuit (ngspice's own count: 80% of the time in
-  matrix load), and every clock period needs 250–550 time points, most within a few ns of the
-  CLK edges, where clkgen, the level shifter and the sample-and-hold switches move one after
-  the other; the kit's MOS models carry internal gate nodes whose fast edges bound the step.
-  ngspice also cuts trtol to 1 when XSPICE devices (the sequencer's d_cosim) are present; the
-  decks restore 7 (`set xtrtol=7`), which halved the time points.
-- CI: `make test` took **56.6 minutes wall and 393.7 core-minutes** on 8 cores in the CI run
-  (`.ci/run` prints both): inside the 60-minute wall budget, **1.3 times the 300
-  core-minutes**. The alias bench now runs one transient of 125 µs a corner at reltol 1e-3
-  (it had hung at its 90-minute limit), and its numerical floor runs outside CI. Whole-circuit
-  runs are 29 of its runs; the dcgain bench's 15 mismatch runs and the six wake-up runs take
-  about three quarters of the core-minutes. A machine with fewer cores takes longer: on 2 cores, about
-  200 minutes, over CI's 120-minute limit.
+Measured by hand on 2026-12-23 (one run a core, extracted sah):
+
+| run | reltol | CPU (s) | minutes per 100 µs |
+|---|---|---|---|
+| tone, typ, 170 µs | 1e-3 | 1974 | 19.4 |
+| dcgain, typ, 59 µs | 1e-3 | 659 | 18.6 |
+| dcgain, typ, 59 µs | 2e-3 | 519 | 14.7 |
+| dcgain, typ, 59 µs, 10 ns maximum step | 1e-3 | 621 | 17.5 |
+| supply, fast, 88 µs (mostly powered down) | 2e-3 | 443 | 8.4 |
+
+What changed and why the rate went the wrong way:
+
+- Shorter runs (DR-20): wake-up 130 µs (from 200), dcgain 59 µs with its windows from READY +
+  10 µs (from 97), one alias transient, the numerical floor out of CI: 2.73 ms of
+  whole-circuit transient in all, from 4.06.
+- dcgain, wakeup and supply run at reltol 2e-3: the dcgain run read −0.0015 dB against
+  −0.0016 dB at 1e-3, in 21% less CPU time. tone and alias stay at 1e-3 (the alias figure moved
+  by 2.3 dB between 1e-3 and 1e-4). A 10 ns maximum step saved only 6% and is not used.
+- The bench ADC's switches change over 0.5 ns on their own timed phases; the time points per
+  period fell from 270 to 256.
+- But the circuit grew: the extracted sah lists every finger as a device (133 MOS against
+  the schematic's 70 instances) with 562 parasitic capacitors, and the repaired clkgen has 208
+  MOS (142 before). The cost of a time point rose from about 11 to 18 ms, so the rate went
+  from 10.4–12.9 to 15–19 minutes per 100 µs.
+
+In the CI run, tone and alias ran at 15.1–15.7 minutes per 100 µs (reltol 1e-3), wakeup and
+dcgain at 11.6–14.1 (2e-3), and `make test` took 68.7 minutes wall and 390.6 core-minutes. Ways
+still open: merge the extracted
+fingers into one device each (signoff's `extracted = path`, which must hold at least half of
+Magic's capacitance), fewer clkgen devices, and fewer edges in the sampling burst.
 
 ## Set up and run
 
@@ -132,15 +184,16 @@ On a machine of this project's kind (ngspice 45 with OSDI, Icarus Verilog, the I
 under `$PDK_ROOT`, and `signoff`), from the project's root:
 
     make demo      # main job: the whole circuit at typ with a 10 kHz full-scale tone, its figures and a plot
-    make test      # tests: the project's tests, the loop's stability check and the whole sign-off
+    make test      # tests: the project's tests, the loop's stability check, the drawn core's and the whole sign-off
 
 Both first make a Python virtual environment under build/venv with numpy, scipy, matplotlib
-and pytest (`make setup`). `make demo` runs the tone bench at typ on one core (about 20
-minutes), prints its figures (gain, THD, SINAD, kick area, READY time) and writes the held
+and pytest (`make setup`). `make demo` draws the sample-and-hold (`make layout`), runs the tone bench at typ on one
+core with it extracted (about 35 minutes), prints its figures (gain, THD, SINAD, kick area, READY time) and writes the held
 samples and their spectrum to build/held_tone_typ.png. `make test` is what `.ci/run` calls,
 after installing what it needs; CI then prints the wall time, the core-minutes and the
 pending list. A bench at one corner: `make tone CORNER=slow` (any bench name of
-signoff/selaaf.toml; `make alias-floor`, `make wakeup-3v6`, `make lvlshift-dr9`).
+signoff/selaaf.toml, on the extracted sample-and-hold; add `SCHEMATIC=1` for its schematic;
+`make alias-floor`, `make wakeup-3v6`, `make lvlshift-dr9`, `make signoff-sah`).
 
 **Sign-off.** `signoff` is the project's sign-off tool (`signoff help`), installed on the
 machine; it builds nothing, runs every bench of signoff/selaaf.toml that a row reads, at the
@@ -154,9 +207,10 @@ OPEN.
 | path | what |
 |---|---|
 | cells/ | one block a file: bias, lvlshift, clkgen, ota_int, ota_sh, int1, int2, sah, selaaf (top) |
+| layout/sah.tcl | the drawn sample-and-hold core: one Magic script on the kit's device generators (`make layout`) |
 | rtl/seq.sv | wake-up sequencer (SystemVerilog) |
 | benches/ | ngspice decks; frame.inc is the whole-circuit frame (source, CLK/EN, ADC model, sequencer in Icarus through d_cosim); benches/rtl/seq_cosim.sv is the co-simulation wrapper |
-| design/ | coeffs.py (coefficients, stability, response), measure.py (figures from held samples), plot_held.py (the main job's plot) |
-| signoff/ | selaaf.limits.toml (locked copy), selaaf.toml (benches, cells), pending |
-| tests/ | tests of measure.py on waveforms the tests write |
+| design/ | coeffs.py (coefficients, stability, response), measure.py (figures from held samples), noise.py (the noise estimate and its parts), runtime.py (CPU time of the whole-circuit runs), plot_held.py (the main job's plot) |
+| signoff/ | selaaf.limits.toml (locked copy), selaaf.toml (benches, cells, the project's own rows, a circuit fault), sah.toml (the drawn core: DRC, LVS, extraction, its row, a layout fault), pending |
+| tests/ | tests of measure.py, noise.py and runtime.py on waveforms and files the tests write, slips planted in a copy of measure.py; faults/ holds the sign-off's planted bugs |
 | doc/ | review.md (design-review findings and their tests), failures.md, plots/ |

@@ -164,3 +164,13 @@ Each failure met while designing: symptom, cause, fix. Newest last.
 - Cause: not found. The bench is a design aid that no row reads; the same hold is simulated
   by loop_sh (phase margins) and noise (hold noise), which both converge.
 - Fix: none yet; the bench stays as it is and is not run in CI.
+
+## Wake-up run stopped after a CLK edge at the DR-22 crossing (wakeup, slow, AVDD 3.6 V)
+- Symptom: in the CI run of commit 7f848ac, wakeup at slow with AVDD 3.6 V (DVDD 1.08 V,
+  -40 C) stopped with 'timestep too small' at 52.45 us, 0.86 ns after a CLK rising edge,
+  'trouble with node xdrv_en.net1' (the bench's EN driver). The other five wake-up runs and all
+  fifteen dcgain runs completed.
+- Cause: not found yet. It is the crossing of DR-22 (cold, AVDD high, DVDD low) and the same
+  place in the period (the CLK shifter's flip), now with loaded, 0.3-1 ns edges; the deck runs
+  at reltol 2e-3 since this commit.
+- Fix: none yet; the row is on the pending list (attempt 1 of 3).

@@ -30,7 +30,7 @@ then on the pending list (signoff/pending) where it is a row, cell or fault.
 | DR-19 | phase-margin rows on an ideal 5 µA bias | loop_int1, loop_int2, loop_sh take their OTA's bias from the bias cell at each corner and print ibn_ua | built |
 | DR-20 | CI budget does not close; pip into the system Python | .ci/run installs into build/venv; wake-up 130 µs, dcgain windows from READY + 10 µs (59 µs runs), one alias transient, the floor out of CI, dcgain, wakeup and supply at reltol 2e-3, `minutes` about twice each run; each whole-circuit run prints cpu_s, sim_us and its rate, and `make test` ends with design/runtime.py's sum | the rate is not met (pending ci-budget; README, Simulation speed) |
 | DR-21 | pending list, README and failure log disagree; stale block evidence | the block benches' design targets are rows of the project's configuration (clkgen, lvlshift at the DR-9 corner, sah_edges' kick area), measured in every sign-off; pending list, README and doc/failures.md agree as of this commit | built |
-| DR-22 | CLK level shifter's unloaded output is the steepest edge | lvlshift's outputs loaded and driven by sized inverters (0.44–0.81 ns at the corners, 0.42–0.63 ns at DR-9); every clkgen node carries a wire load, internal edges 0.31–0.98 ns at the corners; rows clk_sh_edge_fastest/slowest; the crossing runs of the tone bench are not run yet | partly: the crossings (sf, fs, AVDD and DVDD ends) not yet |
+| DR-22 | CLK level shifter's unloaded output is the steepest edge | lvlshift's outputs loaded and driven by sized inverters (0.44–0.81 ns at the corners, 0.42–0.63 ns at DR-9); every clkgen node carries a wire load, internal edges 0.31–0.98 ns at the corners; rows clk_sh_edge_fastest/slowest; every block's short bench at the 19 crossings of signoff/crossings.toml (`make crossings`, README, Crossings); the tone at three of them by hand | partly: the wake-up run at slow, AVDD 3.6 V still stopped after a CLK edge in the CI run (pending wakeup); the tone at the other crossings not run |
 | DR-23 | held samples interpolated inside a kick | the bench ADC's switches change over 0.5 ns on their own timed phases and hold for 0.5 ns (benches/frame.inc); design/measure.py reads the capacitors in the middle of that hold; tests/test_measure.py models the same ADC, with a kick planted on OUTP − OUTN while its track switch opens | built; a typ tone run read the hold and the tracked value 0.3 ns before the edge within 0.03 µV |
 R2-n: case n of the second review of the plan (cases found by reading the plan and the
 specification). Case 1 held for the plan: the plan's 100 µs wake-up run could not print more than
