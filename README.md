@@ -60,7 +60,7 @@ wakeup row below was not yet on the pending list). All whole-circuit figures are
 | tone kick area: linear part, odd (HD3) part (DR-1 budget 0.02 %, −82 dB) | −0.0234 %, −118.5 dB | −0.0236 %, −100.4 dB | −0.0226 %, −111.0 dB | linear part over budget |
 | alias.rejection_db (≥ 66 dB, aim 80) | 81.33 | 82.35 | 80.96 | met, aim met |
 | dcgain.gain_db, 5 mismatch samples (±0.2 dB) | −0.0040 … +0.0028 | −0.0001 … +0.0067 | −0.0087 … −0.0020 | met, all 15 runs |
-| wakeup.t_us at AVDD 3.0 / 3.6 V (≤ 100 µs) | 22.6 / 22.2 | 24.6 / no value | 21.4 / 21.0 | pending: slow at 3.6 V stopped at 52.45 µs |
+| wakeup.t_us at AVDD 3.0 / 3.6 V (≤ 100 µs) | 22.6 / 22.2 | 24.6 / no value | 21.4 / 21.0 | pending: slow at 3.6 V stopped at 52.45 µs at the deck's reltol 2e-3; at 1e-3 it reads 23.38 µs (by hand) |
 | READY after EN (target ≤ 40 µs), AVDD 3.0 V | 22.2 | 23.0 | 21.8 | met |
 | supply.active_ma (≤ 0.7 mA, typ) | 0.537 | — | (0.717, not a row) | met |
 | supply.off_ua (≤ 1 µA, fast): worst of EN low and DVDD absent | 0.0042 | — | 0.0132 | met |
@@ -137,8 +137,16 @@ at bcs with ss. `make crossings` runs every block's short bench there (by hand, 
 | loop_sh | PM ≥ 98.5°, CM PM ≥ 65.1°; the operating point failed at fs, 3.6 V, −40 °C, DVDD 1.32 V (listed) | ≥ 60°, ≥ 45° |
 | sah_hold (ext) | swap settling ≤ 104 ns; held gain error −0.011 to −0.028 % | ≤ 150 ns |
 
-The whole-circuit tone at the crossings is not run yet but for the three started by hand
-(pending crossing-tone).
+The whole-circuit tone ran by hand at three crossings (`signoff sim signoff/crossings.toml tone`,
+2026-12-23, commit 92edd75's circuits, ext):
+
+| crossing | gain (dB) | THD (dB) | SINAD (dB) | kick linear / HD3 | READY after EN (µs) |
+|---|---|---|---|---|---|
+| sf, AVDD 3.6 V, DVDD 1.08 V, −40 °C | −0.0152 | −114.4 | 93.8 | −0.0157 %, −106.8 dB | 21.8 |
+| fs, AVDD 3.6 V, DVDD 1.08 V, −40 °C | −0.0153 | −120.0 | 94.1 | −0.0159 %, −109.0 dB | 21.4 |
+| ff, AVDD 3.0 V, DVDD 1.08 V, 85 °C | −0.0147 | −104.7 | 90.2 | −0.0296 %, −111.5 dB | 21.8 |
+
+The other crossings have block runs only (pending crossing-tone).
 
 ## Simulation speed (DR-5, DR-20)
 
@@ -164,7 +172,8 @@ What changed and why the rate went the wrong way:
   whole-circuit transient in all, from 4.06.
 - dcgain, wakeup and supply run at reltol 2e-3: the dcgain run read −0.0015 dB against
   −0.0016 dB at 1e-3, in 21% less CPU time. tone and alias stay at 1e-3 (the alias figure moved
-  by 2.3 dB between 1e-3 and 1e-4). A 10 ns maximum step saved only 6% and is not used.
+  by 2.3 dB between 1e-3 and 1e-4). At the DR-22 crossing (slow, AVDD 3.6 V) the wake-up run
+  stopped at 2e-3 and completed at 1e-3, so wakeup goes back to 1e-3 (doc/failures.md). A 10 ns maximum step saved only 6% and is not used.
 - The bench ADC's switches change over 0.5 ns on their own timed phases; the time points per
   period fell from 270 to 256.
 - But the circuit grew: the extracted sah lists every finger as a device (133 MOS against

@@ -170,7 +170,9 @@ Each failure met while designing: symptom, cause, fix. Newest last.
   -40 C) stopped with 'timestep too small' at 52.45 us, 0.86 ns after a CLK rising edge,
   'trouble with node xdrv_en.net1' (the bench's EN driver). The other five wake-up runs and all
   fifteen dcgain runs completed.
-- Cause: not found yet. It is the crossing of DR-22 (cold, AVDD high, DVDD low) and the same
-  place in the period (the CLK shifter's flip), now with loaded, 0.3-1 ns edges; the deck runs
-  at reltol 2e-3 since this commit.
-- Fix: none yet; the row is on the pending list (attempt 1 of 3).
+- Cause: the deck's reltol of 2e-3 (new in that commit, to save CPU time) at the crossing of
+  DR-22 (cold, AVDD high, DVDD low), at the same place in the period (the CLK shifter's flip),
+  now with loaded, 0.3-1 ns edges. The same run at reltol 1e-3 completes and reads 23.38 us
+  (by hand, 2026-12-23).
+- Fix: not yet made: the wake-up deck goes back to reltol 1e-3 in the next change; until a
+  sign-off has run it, the row stays on the pending list.
