@@ -74,7 +74,11 @@ wakeup row below was not yet on the pending list). All whole-circuit figures are
 | response.min_suppression_db, model_agreement, logic and flow rows | — | — | — | not built yet (pending) |
 
 CI time: `make test` took 68.7 minutes wall and 390.6 core-minutes on 8 cores, over the 60
-minutes and 300 core-minutes of the budget (pending; Simulation speed).
+minutes and 300 core-minutes of the budget (pending; Simulation speed). The CI run of commit
+92edd75 (the same circuits and benches, with the wakeup row on the pending list) ended
+SIGNOFF OPEN, exit 0, with the same figures, in 69.8 minutes wall and 434.9 core-minutes;
+the crossing runs by hand shared the machine then, and its whole-circuit runs took 23 840 s of
+CPU in all (15.0 minutes per 100 µs, design/runtime.py).
 
 Block figures by hand (bench at each corner, typ / slow / fast):
 
