@@ -22,6 +22,10 @@ def figures(out):
 @pytest.fixture
 def report(tmp_path):
     shutil.copytree(FIXTURE, tmp_path / "selaaf")
+    # a block bench's run folder, which holds no .cpu file and must be passed over
+    block = tmp_path / "selaaf" / "spec" / "loop_int1" / "typ"
+    block.mkdir(parents=True)
+    (block / "run.log").write_text("pm_deg = 61.8\n")
     return tmp_path / "selaaf" / "report.json"
 
 

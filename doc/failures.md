@@ -176,3 +176,20 @@ Each failure met while designing: symptom, cause, fix. Newest last.
   (by hand, 2026-12-23).
 - Fix: not yet made: the wake-up deck goes back to reltol 1e-3 in the next change; until a
   sign-off has run it, the row stays on the pending list.
+
+## Coupling between the p and n halves of the first sah layouts (sah_hold, extracted)
+- Symptom: the first drawn versions of sah held errors that depended on the previous sample;
+  extraction showed up to 145 fF between p and n partner nets.
+- Cause: partner nets routed side by side in the channels, and the holding top plates next to
+  switching nets.
+- Fix: net ordering by class, VSS shield tracks around the top plates and the ota_sh inputs
+  (layout/sah.tcl). About 0.5 fF per side remains from a holding top plate to the other set's
+  bottom plate (about 1 mV, 0.12 % of a full-scale step, at typ); it is inside the loop.
+
+## Kick area over its budget on clkgen's real phases (sah_edges, all corners)
+- Symptom: the kick area reads -0.027 to -0.040 % on the schematic and -0.03 to -0.08 %
+  extracted, against the 0.02 % of DR-1; the old -0.024 % was measured with CMFB edges that
+  clkgen never made.
+- Cause: mostly the dip of yt when the new hold set makes (about -0.031 %), then the ADC's
+  kick (-0.009 %) and the p2 charge sharing in set A holds (-0.004 %).
+- Fix: none yet; a 1 ns break-to-make gap changed nothing. The rows are pending (attempt 1).

@@ -7,15 +7,15 @@ then on the pending list (signoff/pending) where it is a row, cell or fault.
 
 | id | finding (short) | test or run that covers it | state |
 |---|---|---|---|
-| DR-1 | ADC kickback is an unshaped feedback error | sah takes the feedback at the tap yt before Ro (cells/sah.spice); benches tone and dcgain print the kick area (kick_lin_pct, kick_hd3_db; kick_pos_ppm, kick_neg_ppm at ±½ FS); sah_edges prints it on the block; rows thd, dc_gain | measured in the CI run of 2026-12-23: tone kick linear −0.013 / −0.017 / −0.014 %, odd (HD3) −95.0 / −89.3 / −101.7 dB (typ / slow / fast); dcgain kick −68 to +68 ppm of FS at ±½ FS; thd met; kick at 0 and ±FS DC not printed separately (tone covers the swing) |
+| DR-1 | ADC kickback is an unshaped feedback error | sah takes the feedback at the tap yt before Ro (cells/sah.spice); ota_sh's sink sized for the kick (DR-14); tone prints the kick area (kick_lin_pct, kick_hd3_db), dcgain at ±½ FS (kick_pos_ppm, kick_neg_ppm); the project's rows sah_kick_area_pos/neg on sah_edges; rows thd, dc_gain | CI run of 92edd75 (ext): tone kick linear −0.023 / −0.024 / −0.023 %, odd −118.5 / −100.4 / −111.0 dB; thd and dc_gain met; sah_edges kick area −0.06 to −0.08 % (+FS), −0.03 % (−FS): over the 0.02 % budget, pending |
 | DR-2 | int_rst crossed to AVDD with no level shifter | clkgen shifts int_rst (rst_hv/rst_hvb, bench clkgen); int1/int2 reset while rst_hv high or en_hv low; loop_int1 prints rst_leak_pa, the channel current of a released reset switch with 0.4 V across it (0.004 pA typ, 1.65 pA fast, from .op) | block check built; the check inside a wakeup run: not yet |
-| DR-3 | 72 dB alias target cannot meet the 4 dB model agreement | alias bench aimed at 80 dB, one transient with the 1 kHz reference beside the 2.54 MHz tone; alias_floor bench (`make alias-floor`, outside CI) records the numerical floor at the bench's reltol 1e-3; a typ run at reltol 1e-4 by hand for the step-control sensitivity | measured in the CI run of 2026-12-23 (schematic): 88.9 / 86.6 / 90.4 dB typ / slow / fast, aim met; floor 118.0 dB at typ (by hand); the typ run reads 86.7 dB at reltol 1e-4 (README, Alias rejection); model_agreement not yet (no model) |
+| DR-3 | 72 dB alias target cannot meet the 4 dB model agreement | alias bench aimed at 80 dB, one transient with the 1 kHz reference beside the 2.54 MHz tone; alias_floor bench (`make alias-floor`, outside CI) for the numerical floor at the bench's reltol 1e-3 | CI run of 92edd75 (ext): 81.3 / 82.4 / 81.0 dB, aim met; floor 133.0 dB at typ (by hand, README, Alias rejection); model_agreement not yet (no model, issue 7) |
 | DR-4 | wake-up ate the 40 µs settling window | measure.py opens every window 40 µs after READY and gives no value without READY (tests/test_measure.py); tone, alias, dcgain, wakeup print t_ready_us (21–23 µs after EN in the CI run) | built |
-| DR-5 | CI run time did not add up | README reports the measured whole-circuit rate (10.4–12.9 min per 100 µs on one core in the CI run: 4.2–5.2× over the first budget) and `make test`'s wall time and core-minutes, which .ci/run prints (56.6 min, 393.7 core-minutes) | measured; budget not met |
-| DR-6 | ota_sh hold noise sampled unshaped; .noise cannot close the loop | noise bench: .noise of the loop in continuous time (int1, int2 on transistors) plus the hold noise at the pins folded by OSR; 23.2 / 20.6 / 25.1 µVrms (hold part 11.2 / 9.7 / 12.5) | met (schematic) |
+| DR-5 | CI run time did not add up | each whole-circuit run prints cpu_s, sim_us and its rate; `make test` ends with design/runtime.py's sum; .ci/run prints wall time and core-minutes | measured in the CI run of 92edd75: 69.8 min, 434.9 core-minutes, 15.0 min per 100 µs; budget not met (pending ci-budget) |
+| DR-6 | ota_sh hold noise sampled unshaped; .noise cannot close the loop | noise bench (benches/noise.sp, design/noise.py): .noise of the loop on transistors plus the hold noise at the pins folded by OSR, each part printed; sah from signoff's netlist (extracted) | CI run of 92edd75: 23.33 / 20.86 / 24.92 µV (estimate); at typ ota_sh 6.8 µV, the ADC's kT/C through Ro 7.9 µV, hold switches 4.8 µV (by hand) |
 | DR-7 | sah had no CMFB clock ports | sah ports p1 p1b p2 p2b (cells/sah.spice); loop_sh cm_pm_deg; function_typ | built |
-| DR-8 | which sampling switch opens first | clkgen bench prints early_ns (top-plate switch first: 2.0 / 1.9 / 2.0 ns typ / slow / fast); sah_edges prints the held error at 0 and ±FS and its even part (even_mv < 0.01 mV at every corner) | built |
-| DR-9 | level shifters sized at the wrong corner | lvlshift sized at AVDD 3.6 V, DVDD 1.08 V, −40 °C, ss (make lvlshift-dr9: 1.05 / 1.77 ns, before the pull-up change); sf and fs by hand; wakeup row at vdd 3.0 and 3.6 met at every corner in the CI run of 2026-12-23 | built |
+| DR-8 | which sampling switch opens first | clkgen bench prints early_ns, the project's row clk_top_plate_first (≥ 1 ns); sah_edges prints the held error at 0 and ±FS and its even part | CI run of 92edd75: top plate first by ≥ 1.40 ns at every corner; sah_edges even part −0.002 to −0.007 mV (sch), 0.30 mV at typ extracted (by hand) |
+| DR-9 | level shifters sized at the wrong corner | lvlshift sized at AVDD 3.6 V, DVDD 1.08 V, −40 °C, ss; the project's rows lvlshift_rise_dr9 / lvlshift_fall_dr9 at slow with vdd 3.6; sf and fs at both AVDD, temperature and DVDD ends by `make crossings`; wakeup row at vdd 3.0 and 3.6 | CI run of 92edd75: 0.92 / 2.12 ns at DR-9; crossings by hand: 0.37–0.92 / 1.14–2.13 ns; wakeup at slow 3.6 V stopped (pending wakeup) |
 | DR-10 | cross-supply states had no safe default | lvlshift reads off without DVDD (lvlshift bench out_nodvdd_v); AVDD-good in bias_ok (bias bench trip points); supply.off_ua is the worst of EN low and DVDD absent; startup bench's 1 ms AVDD ramp; seq resets while EN or bias_ok is low | built; the logic bench dropping bias_ok mid-run: not yet (issue 3) |
 | DR-11 | the 1 kHz reference had no DFT bin | alias bench: one least-squares fit of the held samples at known frequencies, the 1 kHz reference at its known phase (zero crossing at 90 µs, the window's centre within 2 µs) with a quadrature term, and the 20 kHz alias; prints ref_mv, ref_quad_mv and fit_residual_uv; tests/test_measure.py plants an alias 66, 84 and 100 dB below a reference delayed by 1 µs | built |
 | R2-1 | the wake-up run ended at the 100 µs limit, so it could not report a miss | wakeup bench runs 130 µs (the revised run budget); final = mean of the last 25 µs; no value if its two halves differ by more than 0.02% of final; tests/test_measure.py plants the review's case (1% error decaying with 100 µs: refused at 130 µs) | fixed |
