@@ -10,6 +10,7 @@ XMgc3 clk_gn clk DVDD DVDD sg13_hv_pmos w=1.2u l=0.4u ng=1
 XMgc4 clk_gn en DVDD DVDD sg13_hv_pmos w=1.2u l=0.4u ng=1
 XMgc5 clk_g clk_gn VSS VSS sg13_hv_nmos w=0.8u l=0.45u ng=1
 XMgc6 clk_g clk_gn DVDD DVDD sg13_hv_pmos w=2.2u l=0.4u ng=1
+* int_rst gate: the clock gate's sizes (about 0.5 ns edges at DVDD 1.08 V, slow)
 XMgr1 rst_gn int_rst xgr VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMgr2 xgr en VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMgr3 rst_gn int_rst DVDD DVDD sg13_hv_pmos w=1.2u l=0.4u ng=1
@@ -28,12 +29,14 @@ XMen1 en_hv en_lsb VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMen2 en_hv en_lsb AVDD AVDD sg13_hv_pmos w=2u l=0.4u ng=1
 XMen3 en_hvb en_ls VSS VSS sg13_hv_nmos w=0.4u l=0.6u ng=1
 XMen4 en_hvb en_ls AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1
+* rst_hv/rst_hvb drive the four reset-gate inputs of int1 and int2 (about 20 fF): small
 XMrs1 rst_hv rst_lsb VSS VSS sg13_hv_nmos w=0.4u l=0.6u ng=1
 XMrs2 rst_hv rst_lsb AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1
 XMrs3 rst_hvb rst_ls VSS VSS sg13_hv_nmos w=0.4u l=0.6u ng=1
 XMrs4 rst_hvb rst_ls AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1
 
 * clock gated again with en_hv: cb = NAND(clk_hv, en_hv), c = NOR(clk_hvb, en_hvb)
+* gates sized for 0.3-1 ns edges into both flip-flops' clock inputs
 XMcb1 cb clk_hv xcb VSS sg13_hv_nmos w=0.8u l=0.6u ng=1
 XMcb2 xcb en_hv VSS VSS sg13_hv_nmos w=0.8u l=0.6u ng=1
 XMcb3 cb clk_hv AVDD AVDD sg13_hv_pmos w=0.8u l=0.5u ng=1
