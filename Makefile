@@ -42,10 +42,15 @@ build/rtl/seq_cosim.vvp: rtl/seq.sv benches/rtl/seq_cosim.sv
 # build/layout/sah.gds (and a picture, build/layout/sah.png).
 PYTHON_EXE ?= /opt/eda/bin/python
 export PYTHON_EXE
-layout: build/layout/sah.gds
+layout: build/layout/sah.gds build/layout/sah_merged.spice
 build/layout/sah.gds: layout/sah.tcl cells/sah.spice cells/ota_sh.spice
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/sah.tcl </dev/null
+
+# Magic's extracted netlist with its parallel fingers merged: the one the benches simulate.
+build/layout/sah_merged.spice: build/layout/sah.gds layout/merge_parallel.py
+	signoff extract signoff/sah.toml sah
+	python3 layout/merge_parallel.py build/extracted/sah.spice $@
 
 # Loop coefficients, R and C values, stability over RC scale and hold delay; the response plot.
 coeffs: setup

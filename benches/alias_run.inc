@@ -3,7 +3,7 @@
 * reference of the same amplitude runs in the same transient, because d_cosim cannot restart
 * for a second one. design/measure.py separates the two by a least-squares fit at their known
 * frequencies: the 20 kHz alias of the 2.54 MHz tone, and the reference at its known phase.
-.param aref=0.125 tzero=90u
+.param aref=0.125 tzero=65u
 .csparam tzero={tzero}
 .csparam tone_v={2*ahi}
 Vavdd AVDD 0 pwl(0 0 2u {vdd})
@@ -22,9 +22,9 @@ Vcmn cmn 0 {vdd/2}
 .control
 set filetype=binary
 set xtrtol=7
-option reltol=1e-3
+option reltol=1e-3 method=trap
 save v(clk) v(ready) v(dvdd) v(adcp) v(adcn) v(inp) v(inn)
-tran 5n 125u
+tran 5n 100u
 write alias.raw v(clk) v(ready) v(dvdd) v(adcp) v(adcn) v(inp) v(inn)
 let sim_us = 1e6*time[length(time)-1]
 echo "sim_us = $&sim_us" > alias.cpu

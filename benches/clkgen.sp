@@ -23,6 +23,8 @@ XDUT AVDD DVDD 0 clk en int_rst en_hv rst_hv rst_hvb p1 p1b p2 p2b
 * sah switch gates, channels at AVDD/2
 XLtA vmid trkA vmid 0 sg13_hv_nmos w=3u l=0.45u ng=1 m=2
 XLtAb vmid trkAb vmid nwell sg13_hv_pmos w=6u l=0.4u ng=1 m=2
+XLdA vmid trkA vmid nwell sg13_hv_pmos w=3u l=0.4u ng=1 m=2
+XLdAb vmid trkAb vmid 0 sg13_hv_nmos w=1.5u l=0.45u ng=1 m=2
 XLeA vmid trkA_e vmid 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=2
 XLeAb vmid trkA_eb vmid nwell sg13_hv_pmos w=2u l=0.4u ng=1 m=2
 XLhA vmid hldA vmid 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=2
@@ -31,6 +33,8 @@ XLlA vmid hldA_l vmid 0 sg13_hv_nmos w=3u l=0.45u ng=1 m=2
 XLlAb vmid hldA_lb vmid nwell sg13_hv_pmos w=6u l=0.4u ng=1 m=2
 XLtB vmid trkB vmid 0 sg13_hv_nmos w=3u l=0.45u ng=1 m=2
 XLtBb vmid trkBb vmid nwell sg13_hv_pmos w=6u l=0.4u ng=1 m=2
+XLdB vmid trkB vmid nwell sg13_hv_pmos w=3u l=0.4u ng=1 m=2
+XLdBb vmid trkBb vmid 0 sg13_hv_nmos w=1.5u l=0.45u ng=1 m=2
 XLeB vmid trkB_e vmid 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=2
 XLeBb vmid trkB_eb vmid nwell sg13_hv_pmos w=2u l=0.4u ng=1 m=2
 XLhB vmid hldB vmid 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=2

@@ -15,7 +15,7 @@ Vsrcn srcn 0 pwl(0 {vdd/2-0.2} {tstep} {vdd/2-0.2} {tstep+0.5n} {vdd/2+0.2})
 .control
 set filetype=binary
 set xtrtol=7
-option reltol=2e-3
+option reltol=1e-3 method=trap
 save v(clk) v(ready) v(dvdd) v(adcp) v(adcn) v(outp) v(outn) v(xdut.ytp) v(xdut.ytn)
 tran 5n 59u
 write dcgain.raw v(clk) v(ready) v(dvdd) v(adcp) v(adcn) v(outp) v(outn) v(xdut.ytp) v(xdut.ytn)

@@ -74,6 +74,10 @@ XMtbAp_n vcm lo bAp 0 sg13_hv_nmos w=3u l=0.45u ng=1
 XMtbAp_p vcm hi bAp avdd sg13_hv_pmos w=6u l=0.4u ng=1
 XMtbAn_n vcm lo bAn 0 sg13_hv_nmos w=3u l=0.45u ng=1
 XMtbAn_p vcm hi bAn avdd sg13_hv_pmos w=6u l=0.4u ng=1
+XMdbAp_n bAp hi bAp 0 sg13_hv_nmos w=1.5u l=0.45u ng=1
+XMdbAp_p bAp lo bAp avdd sg13_hv_pmos w=3u l=0.4u ng=1
+XMdbAn_n bAn hi bAn 0 sg13_hv_nmos w=1.5u l=0.45u ng=1
+XMdbAn_p bAn lo bAn avdd sg13_hv_pmos w=3u l=0.4u ng=1
 XMttAp_n tAp lo vcm 0 sg13_hv_nmos w=1u l=0.45u ng=1
 XMttAp_p tAp hi vcm avdd sg13_hv_pmos w=2u l=0.4u ng=1
 XMttAn_n tAn lo vcm 0 sg13_hv_nmos w=1u l=0.45u ng=1
@@ -91,6 +95,10 @@ XMtbBp_n vcm hi bBp 0 sg13_hv_nmos w=3u l=0.45u ng=1
 XMtbBp_p vcm lo bBp avdd sg13_hv_pmos w=6u l=0.4u ng=1
 XMtbBn_n vcm hi bBn 0 sg13_hv_nmos w=3u l=0.45u ng=1
 XMtbBn_p vcm lo bBn avdd sg13_hv_pmos w=6u l=0.4u ng=1
+XMdbBp_n bBp lo bBp 0 sg13_hv_nmos w=1.5u l=0.45u ng=1
+XMdbBp_p bBp hi bBp avdd sg13_hv_pmos w=3u l=0.4u ng=1
+XMdbBn_n bBn lo bBn 0 sg13_hv_nmos w=1.5u l=0.45u ng=1
+XMdbBn_p bBn hi bBn avdd sg13_hv_pmos w=3u l=0.4u ng=1
 XMttBp_n tBp hi vcm 0 sg13_hv_nmos w=1u l=0.45u ng=1
 XMttBp_p tBp lo vcm avdd sg13_hv_pmos w=2u l=0.4u ng=1
 XMttBn_n tBn hi vcm 0 sg13_hv_nmos w=1u l=0.45u ng=1
@@ -135,8 +143,9 @@ Ecm cmdc 0 vol='v(ibn)+0.5*(v(ytp)+v(ytn))-v(vcm)'
 Rcm cmdc xota.cmfb 1e9 noisy=0
 .nodeset v(ytp)={vdd/2} v(ytn)={vdd/2} v(xota.cmfb)=0.8 v(xota.md)={vdd-1}
 + v(vgp)={vdd/2} v(vgn)={vdd/2} v(xota.x1p)={vdd-0.9} v(xota.x1n)={vdd-0.9} v(xota.tail)={vdd/2-0.8}
-* 1e15 ohm from every node to ground: helps the operating point converge at the slow corner
-.options rshunt=1e15
+* 1e13 ohm from every node to ground: with 1e15 the operating point failed at fs, AVDD 3.6 V,
+* -40 C, DVDD 1.32 V (make crossings); 1e12 and 1e13 read the same margins there within 0.01 deg
+.options rshunt=1e13
 
 * ---- CM probe at the CMFB control node; grounding caps for the admittance run
 Icm 0 xota.cmfb dc 0 ac 0

@@ -165,14 +165,14 @@ let eabs = abs(yd - y_fin)
 meas tran t_last when eabs=80e-6 cross=last from=$&ts to=$&tf
 let settle_ns = 1e9*(t_last - ts)
 
-echo "sah_edges: kick area, steady holds at +FS (samples ks+6, 7) and -FS (samples ks+10, 11)"
+echo "sah_edges: kick area, steady holds at +FS (samples ks+5, 6) and -FS (samples ks+10, 11)"
 echo "  kick_p/n_frac: mean of yt - y_held from hold break to hold break over y_held, y_held at CLK rising"
 echo "  kick_adc_p/n_frac: mean of yt from CLK rising to CLK rising minus the ADC capacitors 0.3 ns before CLK rising, over the same"
 * kick_p/n_frac: mean of yt - y_held over a hold, from the old set's hld falling to the next,
 *   over y_held, y_held = yt at the next CLK rising (50%); one hold of each set, averaged
 * kick_adc_p/n_frac: the tone bench's reading of the same holds: mean of yt from CLK rising to
 *   CLK rising, minus the ADC capacitors' voltage 0.3 ns before that CLK rising, over the same
-foreach k 6 7 10 11
+foreach k 5 6 10 11
   let tk = 0.1e-6 + (ks + $k)*tc - 20e-9
   meas tran tck when v(CLK)=$&dh rise=1 td=$&tk
   let tn = tck + tc - 20e-9
@@ -191,10 +191,23 @@ foreach k 6 7 10 11
   meas tran ymc avg yd from=$&tck to=$&tcn
   let kadc_$k = (ymc - yadc)/yadc
 end
-let kick_p_frac = (kick_6 + kick_7)/2
+let kick_p_frac = (kick_5 + kick_6)/2
 let kick_n_frac = (kick_10 + kick_11)/2
-let kick_adc_p_frac = (kadc_6 + kadc_7)/2
+let kick_adc_p_frac = (kadc_5 + kadc_6)/2
 let kick_adc_n_frac = (kadc_10 + kadc_11)/2
+
+echo "sah_edges: feedthrough of the u2 step into the held yt (hold of sample ks+7)"
+* Hold ks+7 is not steady: the input steps +FS to -FS inside it, 95 ns before CLK rising.
+let tstp = 0.1e-6 + (ks + 8)*tc - 95e-9
+let tb4 = tstp - 2e-9
+meas tran tc8 when v(CLK)=$&dh rise=1 td=$&tstp
+let taf = tc8 - 3e-9
+meas tran yb4 find yd at=$&tb4
+meas tran yaf find yd at=$&taf
+meas tran ub4 find ud at=$&tb4
+meas tran uaf find ud at=$&taf
+let feed_frac = (yaf - yb4)/(uaf - ub4)
+let feed_db = 20*log10(abs(feed_frac) + 1e-12)
 
 echo "sah_edges: common mode of yt over the last period"
 let tk = 0.1e-6 + (ks + 11)*tc
@@ -217,6 +230,8 @@ echo "kick_p_frac = $&kick_p_frac"
 echo "kick_n_frac = $&kick_n_frac"
 echo "kick_adc_p_frac = $&kick_adc_p_frac"
 echo "kick_adc_n_frac = $&kick_adc_n_frac"
+echo "feed_frac = $&feed_frac"
+echo "feed_db = $&feed_db"
 echo "ytcm_mv = $&ytcm_mv"
 .endc
 .end

@@ -12,7 +12,7 @@ Vsrcn srcn 0 {vdd/2}
 .control
 set filetype=binary
 set xtrtol=7
-option reltol=2e-3
+option reltol=1e-3 method=trap
 save v(clk) v(ready) v(dvdd) i(vavdd)
 tran 5n 88u
 write supply.raw v(clk) v(ready) v(dvdd) i(vavdd)

@@ -13,9 +13,9 @@ Vsrcn srcn 0 sin({vdd/2} {-famp} {ftone} 0 0 0)
 .control
 set filetype=binary
 set xtrtol=7
-option reltol=1e-3
+option reltol=1e-3 method=trap
 save v(clk) v(ready) v(dvdd) v(adcp) v(adcn) v(outp) v(outn) v(xdut.ytp) v(xdut.ytn)
-tran 5n 170u
+tran 5n 145u
 write tone.raw v(clk) v(ready) v(dvdd) v(adcp) v(adcn) v(outp) v(outn) v(xdut.ytp) v(xdut.ytn)
 let sim_us = 1e6*time[length(time)-1]
 echo "sim_us = $&sim_us" > tone.cpu

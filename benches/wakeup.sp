@@ -13,7 +13,7 @@ Vsrcn srcn 0 {vdd/2-0.3}
 .control
 set filetype=binary
 set xtrtol=7
-option reltol=2e-3
+option reltol=1e-3 method=trap
 save v(clk) v(ready) v(dvdd) v(en) v(adcp) v(adcn) v(outp) v(outn)
 tran 5n 130u
 write wakeup.raw v(clk) v(ready) v(dvdd) v(en) v(adcp) v(adcn) v(outp) v(outn)

@@ -172,13 +172,13 @@ XMAh12 hldAb en_hv AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1
 XMAh13 hldA hldAb VSS VSS sg13_hv_nmos w=0.4u l=0.6u ng=1
 XMAh14 hldA hldAb AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1
 
-* late copy: hldA_l = hldA through three long inverters (>= 1 ns at fast)
-XMAl1 dlA1 hldA VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1
-XMAl2 dlA1 hldA AVDD AVDD sg13_hv_pmos w=0.8u l=1u ng=1
-XMAl3 dlA2 dlA1 VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1
-XMAl4 dlA2 dlA1 AVDD AVDD sg13_hv_pmos w=0.8u l=1u ng=1
-XMAl5 dlA3 dlA2 VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1
-XMAl6 dlA3 dlA2 AVDD AVDD sg13_hv_pmos w=0.8u l=1u ng=1
+* late copy: hldA_l = hldA through three long inverters (>= 1 ns at fast and at sf cold)
+XMAl1 dlA1 hldA VSS VSS sg13_hv_nmos w=0.3u l=1.2u ng=1
+XMAl2 dlA1 hldA AVDD AVDD sg13_hv_pmos w=0.8u l=1.2u ng=1
+XMAl3 dlA2 dlA1 VSS VSS sg13_hv_nmos w=0.3u l=1.2u ng=1
+XMAl4 dlA2 dlA1 AVDD AVDD sg13_hv_pmos w=0.8u l=1.2u ng=1
+XMAl5 dlA3 dlA2 VSS VSS sg13_hv_nmos w=0.3u l=1.2u ng=1
+XMAl6 dlA3 dlA2 AVDD AVDD sg13_hv_pmos w=0.8u l=1.2u ng=1
 * drivers: 0.5-1 ns edges into about 30 fF
 XMAl7 hldA_l dlA3 VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
 XMAl8 hldA_l dlA3 AVDD AVDD sg13_hv_pmos w=1.2u l=0.5u ng=1
@@ -227,12 +227,12 @@ XMBh13 hldB hldBb VSS VSS sg13_hv_nmos w=0.4u l=0.6u ng=1
 XMBh14 hldB hldBb AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1
 
 * late copy: hldB_l = hldB through three long inverters
-XMBl1 dlB1 hldB VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1
-XMBl2 dlB1 hldB AVDD AVDD sg13_hv_pmos w=0.8u l=1u ng=1
-XMBl3 dlB2 dlB1 VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1
-XMBl4 dlB2 dlB1 AVDD AVDD sg13_hv_pmos w=0.8u l=1u ng=1
-XMBl5 dlB3 dlB2 VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1
-XMBl6 dlB3 dlB2 AVDD AVDD sg13_hv_pmos w=0.8u l=1u ng=1
+XMBl1 dlB1 hldB VSS VSS sg13_hv_nmos w=0.3u l=1.2u ng=1
+XMBl2 dlB1 hldB AVDD AVDD sg13_hv_pmos w=0.8u l=1.2u ng=1
+XMBl3 dlB2 dlB1 VSS VSS sg13_hv_nmos w=0.3u l=1.2u ng=1
+XMBl4 dlB2 dlB1 AVDD AVDD sg13_hv_pmos w=0.8u l=1.2u ng=1
+XMBl5 dlB3 dlB2 VSS VSS sg13_hv_nmos w=0.3u l=1.2u ng=1
+XMBl6 dlB3 dlB2 AVDD AVDD sg13_hv_pmos w=0.8u l=1.2u ng=1
 * drivers: 0.5-1 ns edges into about 30 fF
 XMBl7 hldB_l dlB3 VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
 XMBl8 hldB_l dlB3 AVDD AVDD sg13_hv_pmos w=1.2u l=0.5u ng=1

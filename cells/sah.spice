@@ -38,6 +38,14 @@ XMtbAp_p inp trkAb bAp AVDD sg13_hv_pmos w=6u l=0.4u ng=1
 XMtbAn_n inn trkA bAn VSS sg13_hv_nmos w=3u l=0.45u ng=1
 XMtbAn_p inn trkAb bAn AVDD sg13_hv_pmos w=6u l=0.4u ng=1
 
+* bottom-plate dummies
+* Half size, gates inverted: they take back the channel charge that the track switch leaves on
+* the floating plates, else the set makes on a displaced pair and kicks vgp/vgn.
+XMdbAp_n bAp trkAb bAp VSS sg13_hv_nmos w=1.5u l=0.45u ng=1
+XMdbAp_p bAp trkA bAp AVDD sg13_hv_pmos w=3u l=0.4u ng=1
+XMdbAn_n bAn trkAb bAn VSS sg13_hv_nmos w=1.5u l=0.45u ng=1
+XMdbAn_p bAn trkA bAn AVDD sg13_hv_pmos w=3u l=0.4u ng=1
+
 * top plate to vcm while tracking; opens first (DR-8)
 * smallest TG: its channel charge is taken at vcm, equal on both sides
 XMttAp_n tAp trkA_e vcm VSS sg13_hv_nmos w=1u l=0.45u ng=1
@@ -77,6 +85,14 @@ XMtbBp_n inp trkB bBp VSS sg13_hv_nmos w=3u l=0.45u ng=1
 XMtbBp_p inp trkBb bBp AVDD sg13_hv_pmos w=6u l=0.4u ng=1
 XMtbBn_n inn trkB bBn VSS sg13_hv_nmos w=3u l=0.45u ng=1
 XMtbBn_p inn trkBb bBn AVDD sg13_hv_pmos w=6u l=0.4u ng=1
+
+* bottom-plate dummies
+* Half size, gates inverted: they take back the channel charge that the track switch leaves on
+* the floating plates, else the set makes on a displaced pair and kicks vgp/vgn.
+XMdbBp_n bBp trkBb bBp VSS sg13_hv_nmos w=1.5u l=0.45u ng=1
+XMdbBp_p bBp trkB bBp AVDD sg13_hv_pmos w=3u l=0.4u ng=1
+XMdbBn_n bBn trkBb bBn VSS sg13_hv_nmos w=1.5u l=0.45u ng=1
+XMdbBn_p bBn trkB bBn AVDD sg13_hv_pmos w=3u l=0.4u ng=1
 
 * top plate to vcm while tracking; opens first (DR-8)
 * smallest TG: its channel charge is taken at vcm, equal on both sides

@@ -211,10 +211,10 @@ set rows [list \
     [list [capunits D Ap3 Bp3] {} [capunits Bn3 An3 D]] \
     [list [capunits D Bp4 Ap4] {} [capunits An4 Bn4 D]] \
     [list [capunits D D D] {} [capunits D D D]] \
-    {{XMhbAp_p XMtbAp_p XMttAp_p XMhtAp_p XMhtBp_p XMttBp_p XMtbBp_p XMhbBp_p} {XMen_p}
-     {XMhbBn_p XMtbBn_p XMttBn_p XMhtBn_p XMhtAn_p XMttAn_p XMtbAn_p XMhbAn_p}} \
-    {{XMhbAp_n XMtbAp_n XMttAp_n XMhtAp_n XMhtBp_n XMttBp_n XMtbBp_n XMhbBp_n} {XMen_n}
-     {XMhbBn_n XMtbBn_n XMttBn_n XMhtBn_n XMhtAn_n XMttAn_n XMtbAn_n XMhbAn_n}} \
+    {{XMhbAp_p XMtbAp_p XMdbAp_p XMttAp_p XMhtAp_p XMhtBp_p XMttBp_p XMdbBp_p XMtbBp_p XMhbBp_p} {XMen_p}
+     {XMhbBn_p XMtbBn_p XMdbBn_p XMttBn_p XMhtBn_p XMhtAn_p XMttAn_p XMdbAn_p XMtbAn_p XMhbAn_p}} \
+    {{XMhbAp_n XMtbAp_n XMdbAp_n XMttAp_n XMhtAp_n XMhtBp_n XMttBp_n XMdbBp_n XMtbBp_n XMhbBp_n} {XMen_n}
+     {XMhbBn_n XMtbBn_n XMdbBn_n XMttBn_n XMhtBn_n XMhtAn_n XMttAn_n XMdbAn_n XMtbAn_n XMhbAn_n}} \
     {{ota_XS1a_p ota_XS1b_p ota_XS2a_p ota_XS2b_p ota_XMoff_x1p} {ota_XMoff_md ota_XMen_p}
      {ota_XMoff_x1n ota_XS2d_p ota_XS2c_p ota_XS1d_p ota_XS1c_p}} \
     {{ota_XS1a_n ota_XS1b_n ota_XS2a_n ota_XS2b_n XMoff_vgp} {ota_XMoff_ibn ota_XMoff_tail ota_XMen_n ota_XMoff_cm}

@@ -135,7 +135,7 @@ def sine(amplitude, harmonics=()):
     return held_of_t
 
 
-def tone_run(folder, held_of_t, t_end=180e-6, **kw):
+def tone_run(folder, held_of_t, t_end=145e-6, **kw):
     write_raw(folder / "tone.raw", clock_run(t_end, held_of_t, **kw))
     write_cpu(folder, "tone", t_end * 1e6)
 
@@ -161,10 +161,10 @@ def case_tone_thd(folder, m=None):
     assert got["gain_db"] == pytest.approx(20 * np.log10(0.79 / FS), abs=1e-4)
 
 
-def case_tone_window_opens_40us_after_ready(folder, m=None):
-    # Until one sample before READY + 40 us the held samples carry 10% of H3.
+def case_tone_window_opens_15us_after_ready(folder, m=None):
+    # Until one sample before READY + 15 us the held samples carry 10% of H3.
     def held_of_t(t):
-        early = t < 20e-6 + 40e-6 - 2 * TS
+        early = t < 20e-6 + 15e-6 - 2 * TS
         return sine(0.79)(t) + np.where(early, 0.079 * np.sin(3 * 2 * np.pi * 1e4 * t), 0.0)
     tone_run(folder, held_of_t)
     got = passes(run("tone", folder, m))
@@ -204,11 +204,11 @@ def case_tone_held_samples_miss_a_kick_at_the_clock_edge(folder, m=None):
 
 def case_run_time(folder, m=None):
     tone_run(folder, sine(0.79))
-    write_cpu(folder, "tone", 180, cpu_s=1200)
+    write_cpu(folder, "tone", 145, cpu_s=1200)
     got = passes(run("tone", folder, m))
     assert got["cpu_s"] == 1200
-    assert got["sim_us"] == 180
-    assert got["rate_min_per_100us"] == pytest.approx(20 / 1.8, abs=1e-3)
+    assert got["sim_us"] == 145
+    assert got["rate_min_per_100us"] == pytest.approx(20 / 1.45, abs=1e-3)
 
 
 def test_tone_clean(tmp_path):
@@ -219,8 +219,8 @@ def test_tone_thd(tmp_path):
     case_tone_thd(tmp_path)
 
 
-def test_tone_window_opens_40us_after_ready(tmp_path):
-    case_tone_window_opens_40us_after_ready(tmp_path)
+def test_tone_window_opens_15us_after_ready(tmp_path):
+    case_tone_window_opens_15us_after_ready(tmp_path)
 
 
 def test_tone_inverted_gives_no_value(tmp_path):
@@ -255,7 +255,7 @@ def test_tone_too_short_gives_no_value(tmp_path):
 
 def test_tone_run_time_of_another_run_gives_no_value(tmp_path):
     tone_run(tmp_path, sine(0.79))
-    write_cpu(tmp_path, "tone", 170)
+    write_cpu(tmp_path, "tone", 170)   # the run before this change was 170 us
     refuses(run("tone", tmp_path), "sim_us")
 
 
@@ -490,7 +490,7 @@ def test_supply_without_ready_gives_no_value(tmp_path):
 
 # ---- alias: the 2.54 MHz tone's 20 kHz alias and the 1 kHz reference in one run ----------
 
-T_ZERO = 90e-6
+T_ZERO = 65e-6
 SOURCE = 0.25
 
 
@@ -502,9 +502,9 @@ def alias_run(folder, alias_v, ref_v=0.99 * SOURCE, ref_delay_s=0.0, tone_v=SOUR
     def pins_of_t(t):
         return tone_v * np.sin(2 * np.pi * 2.54e6 * t) + SOURCE * np.sin(2 * np.pi * 1e3 * (t - T_ZERO))
 
-    write_raw(folder / "alias.raw", clock_run(125e-6, held_of_t, t_ready=25e-6, pins_of_t=pins_of_t, grid_s=20e-9))
+    write_raw(folder / "alias.raw", clock_run(100e-6, held_of_t, t_ready=25e-6, pins_of_t=pins_of_t, grid_s=20e-9))
     (folder / "alias.side").write_text(f"tzero = {T_ZERO}\ntone_v = {side_tone}\n")
-    write_cpu(folder, "alias", 125)
+    write_cpu(folder, "alias", 100)
 
 
 def case_alias(folder, rejection_db, m=None):
