@@ -26,9 +26,9 @@ $(VENV)/ready:
 	@touch $@
 
 # The main job: the whole circuit at typ with a 10 kHz full-scale tone, its figures and a plot
-# of its held samples (about 20 minutes on one core).
+# of its held samples (about 15 minutes on one core).
 demo: setup rtl layout
-	@echo "== whole circuit at $(CORNER), 10 kHz at full scale, 170 us of transient (about 20 minutes)"
+	@echo "== whole circuit at $(CORNER), 10 kHz at full scale, 145 us of transient (about 15 minutes)"
 	$(call SIM,tone)
 	python3 design/plot_held.py $(call RUNS,tone) build/held_tone_$(CORNER).png --label "($(CORNER))"
 

@@ -48,80 +48,82 @@ inside their 0.5 ns hold (design/measure.py, DR-23). Corners: typ (tt, 3.3 V, 27
 (ss, 3.0 V, −40 °C, res/cap wcs, DVDD 1.08 V), fast (ff, 3.6 V, 85 °C, res/cap bcs, DVDD
 1.32 V).
 
-The CI run is `.ci/run` in a clean clone with an empty HOME on 2026-12-23 at commit 7f848ac
-(the circuits, benches and scripts of this commit; its verdict was SIGNOFF FAIL only because the
-wakeup row below was not yet on the pending list). All whole-circuit figures are **ext**.
+The CI run is `.ci/run` in a clean clone with an empty HOME on 2026-12-23 at commit 3e26275
+(the circuits, benches and scripts of this commit; the commit after it changes only README,
+doc/, the pending list's reasons and the layout picture). All whole-circuit figures are
+**ext**, simulated with trap at reltol 1e-3 (Simulation speed).
 
 | row (limit) | typ | slow | fast | state |
 |---|---|---|---|---|
-| tone.gain_db, function_typ and function (±0.5 dB) | −0.0150 | −0.0173 | −0.0150 | met |
-| tone.thd_db (≤ −66 dB; stretch ≤ −74) | −111.2 | −95.9 | −119.9 | met, stretch met |
-| tone.sinad_db (no row) | 92.5 | 92.8 | 91.1 | |
-| tone kick area: linear part, odd (HD3) part (DR-1 budget 0.02 %, −82 dB) | −0.0234 %, −118.5 dB | −0.0236 %, −100.4 dB | −0.0226 %, −111.0 dB | linear part over budget |
-| alias.rejection_db (≥ 66 dB, aim 80) | 81.33 | 82.35 | 80.96 | met, aim met |
-| dcgain.gain_db, 5 mismatch samples (±0.2 dB) | −0.0040 … +0.0028 | −0.0001 … +0.0067 | −0.0087 … −0.0020 | met, all 15 runs |
-| wakeup.t_us at AVDD 3.0 / 3.6 V (≤ 100 µs) | 22.6 / 22.2 | 24.6 / no value | 21.4 / 21.0 | pending: slow at 3.6 V stopped at 52.45 µs at the deck's reltol 2e-3; at 1e-3 it reads 23.38 µs (by hand) |
-| READY after EN (target ≤ 40 µs), AVDD 3.0 V | 22.2 | 23.0 | 21.8 | met |
-| supply.active_ma (≤ 0.7 mA, typ) | 0.537 | — | (0.717, not a row) | met |
-| supply.off_ua (≤ 1 µA, fast): worst of EN low and DVDD absent | 0.0042 | — | 0.0132 | met |
-| noise.in_uvrms (≤ 40 µV), an estimate from .noise | 23.33 | 20.86 | 24.92 | met |
+| tone.gain_db, function_typ and function (±0.5 dB) | −0.0166 | −0.0186 | −0.0166 | met |
+| tone.thd_db (≤ −66 dB; stretch ≤ −74) | −106.7 | −95.7 | −110.4 | met, stretch met |
+| tone.sinad_db (no row) | 87.7 | 88.6 | 88.2 | |
+| tone kick area: linear part, odd (HD3) part (DR-1 budget 0.02 %, −82 dB) | −0.0097 %, −109.1 dB | −0.0122 %, −96.2 dB | −0.0078 %, −110.7 dB | met |
+| alias.rejection_db (≥ 66 dB, aim 80) | 82.28 | 82.88 | 82.31 | met, aim met |
+| dcgain.gain_db, 5 mismatch samples (±0.2 dB) | −0.0054 … +0.0013 | −0.0011 … +0.0056 | −0.0102 … −0.0035 | met, all 15 runs |
+| wakeup.t_us at AVDD 3.0 / 3.6 V (≤ 100 µs) | 22.6 / 22.2 | 24.6 / 23.8 | 21.4 / 21.0 | met, all six runs |
+| READY after EN (target ≤ 40 µs), AVDD 3.0 V | 19.7 | 20.5 | 19.3 | met |
+| supply.active_ma (≤ 0.7 mA, typ) | 0.537 | — | (0.718, not a row) | met |
+| supply.off_ua (≤ 1 µA, fast): worst of EN low and DVDD absent | 0.0038 | — | 0.0128 | met |
+| noise.in_uvrms (≤ 40 µV), an estimate from .noise | 23.75 | 21.28 | 24.93 | met |
 | loop_int1 pm_deg (≥ 60°), cm_pm_deg (≥ 45°), on the bias cell's current | 69.8, 73.2 | 72.6, 73.3 | 65.7, 72.8 | met (sch) |
 | loop_int2 pm_deg, cm_pm_deg | 72.3, 72.2 | 73.7, 72.4 | 70.9, 71.5 | met (sch) |
 | loop_sh pm_deg, cm_pm_deg (in hold) | 101.3, 78.3 | 102.3, 81.4 | 100.2, 75.2 | met (sch) |
 | startup.t_us (≤ 20 µs) | 1.53–1.71 over the corners | | | met (sch) |
-| the project's clkgen and lvlshift rows (signoff/selaaf.toml) | | | | all met (sch): d ≤ 7.40 ns, top plate first ≥ 1.40 ns, late copy ≥ 1.31 ns, break before make ≥ 1.95 ns, CMFB edges ≥ 185.6 ns from CLK↑, S/H edges 0.53–0.82 ns, shifter at DR-9 0.92 / 2.12 ns |
-| sah_edges kick area at +FS / −FS (the project's rows, ±0.02 %) | | | | missed: −0.062 to −0.081 % / −0.026 to −0.031 % (ext), pending |
+| the project's clkgen and lvlshift rows (signoff/selaaf.toml) | | | | all met (sch): d ≤ 7.44 ns, top plate first ≥ 1.44 ns, late copy ≥ 1.58 ns, break before make ≥ 2.23 ns, CMFB edges ≥ 185.6 ns from CLK↑, S/H edges 0.53–0.84 ns, shifter at DR-9 0.92 / 2.12 ns |
+| sah_edges kick area at +FS / −FS (the project's rows, ±0.02 %) | −0.0159 / −0.0137 % | −0.0144 / −0.0124 % | −0.0167 / −0.0142 % | met (ext) |
 | response.min_suppression_db, model_agreement, logic and flow rows | — | — | — | not built yet (pending) |
 
-CI time: `make test` took 68.7 minutes wall and 390.6 core-minutes on 8 cores, over the 60
-minutes and 300 core-minutes of the budget (pending; Simulation speed). The CI run of commit
-92edd75 (the same circuits and benches, with the wakeup row on the pending list) ended
-SIGNOFF OPEN, exit 0, with the same figures, in 69.8 minutes wall and 434.9 core-minutes;
-the crossing runs by hand shared the machine then, and its whole-circuit runs took 23 840 s of
-CPU in all (15.0 minutes per 100 µs, design/runtime.py).
+SINAD fell from 92.5 to about 88 dB with this commit (trap, and sah's dummies); no row reads it,
+and the cause is not separated. The wake-up times are t_us measured from EN; READY's times
+above are from EN too.
+
+CI time: `make test` took 41.4 minutes wall and 288.6 core-minutes on 8 cores, inside the 60
+minutes and 300 core-minutes of the budget; the whole-circuit runs took 15 478 s of CPU for
+2 576 µs (10.0 minutes of one core per 100 µs, design/runtime.py). The verdict was SIGNOFF OPEN,
+exit 0; sah.toml ended SIGNOFF PASS and the 138 project tests passed.
 
 Block figures by hand (bench at each corner, typ / slow / fast):
 
 | block | figure | value | bench |
 |---|---|---|---|
-| clkgen | CLK↑ to sample edge d; top plate first by; late hold copy after; break before make; CMFB edges from CLK↑; S/H phase edges (10–90 %); AVDD current; off | 6.20 / 7.40 / 5.76 ns; 1.42 / 1.40 / 1.42 ns; 1.33 / 1.35 / 1.31 ns; 2.02 / 2.08 / 1.95 ns; 187.2 / 185.6 / 187.8 ns; 0.53–0.82 ns; 8.9 / 8.0 / 10.1 µA; 1.4 / 0.3 / 3.5 nA | clkgen (sch) |
+| clkgen | CLK↑ to sample edge d; top plate first by; late hold copy after; break before make; CMFB edges from CLK↑; S/H phase edges (10–90 %); AVDD current; off | 6.20 / 7.40 / 5.76 ns; 1.42 / 1.40 / 1.42 ns; 1.60 / 1.59 / 1.58 ns (3e26275); 2.29 / 2.32 / 2.23 ns (3e26275); 187.2 / 185.6 / 187.8 ns; 0.53–0.82 ns; 8.9 / 8.0 / 10.1 µA; 1.4 / 0.3 / 3.5 nA | clkgen (sch) |
 | lvlshift | delay up / down; output edges; at the DR-9 corner (slow, AVDD 3.6 V, DVDD 1.08 V, −40 °C) | 0.52/1.56, 0.79/2.17, 0.43/1.39 ns; 0.44–0.81 ns; 0.92/2.12 ns | lvlshift (sch) |
-| sah | held gain error; swap settling to 0.01 %; kick area at +FS / −FS (DR-1 budget 0.02 %) | −0.021 / −0.027 / −0.019 % (sch); 90.5 / 99.2 / 81.9 ns (sch); −0.038/−0.038, −0.040/−0.040, −0.028/−0.028 % (sch); typ ext: +0.033 %, 93.0 ns, −0.072 / −0.030 % | sah_edges on clkgen's phases |
+| sah | held gain error; swap settling to 0.01 %; kick area at +FS / −FS (DR-1 budget 0.02 %) | −0.021 / −0.027 / −0.019 % (sch); 90.5 / 99.2 / 81.9 ns (sch); −0.038/−0.038, −0.040/−0.040, −0.028/−0.028 % (sch); ext with the dummies (3e26275): 92.9 / 101.3 / 84.6 ns, −0.0159/−0.0137, −0.0144/−0.0124, −0.0167/−0.0142 %, u2 feedthrough −62.7 / −64.1 / −61.3 dB | sah_edges on clkgen's phases |
 | int1, int2, ota_sh | loop phase margins on the bias cell's current | see the table above (pm rows) | loop_int1, loop_int2, loop_sh (sch) |
 
-The kick area misses its budget of 0.02 %: most of it (about −0.031 %) is the dip of yt when
-the new set makes, the ADC's kick adds about −0.009 % (sah_edges, typ). It is an unshaped error
-(DR-1), but a linear part of −0.05 % moves the DC gain by only −0.004 dB; its odd part shows in
-THD, which the tone bench measures. It is on the pending list.
+The kick area is within its budget of 0.02 % since sah's bottom-plate dummies (DR-24): the new
+hold set no longer makes on a displaced pair. The drawn sah still couples a u2 step inside a hold
+into the held yt at −61 to −64 dB (sah_edges.feed_db, DR-25, pending): the kick area is taken over
+steady holds, and the feedthrough is printed on its own.
 
 ## Alias rejection
 
 The alias bench drives a 0.5 Vpp differential tone at 2.54 MHz and, in the same transient, the
 same tone at 1 kHz as the reference (d_cosim's sequencer cannot run a second transient). Its
 alias lands at fs − 2.54 MHz = 20 kHz. One least-squares fit of the 128 held samples of one
-20 kHz period, 40 µs after READY, separates the alias (sine and cosine at 20 kHz) from the
-reference (at its known phase, rising through zero at 90 µs, plus a quadrature term and an
+20 kHz period, 15 µs after READY, separates the alias (sine and cosine at 20 kHz) from the
+reference (at its known phase, rising through zero at 65 µs, plus a quadrature term and an
 offset). The run gives no value unless the reference reads within 1 dB of the source's 250 mV
 in phase and the 2.54 MHz tone reaches the pins within 1 dB.
 
-CI run of 2026-12-23, commit 7f848ac (extracted sah), and the floor by hand (`make
-alias-floor`, the same circuits):
+CI run of 2026-12-23, commit 3e26275 (extracted sah, trap, reltol 1e-3):
 
-| run | reltol | reference (mV) | alias (µV) | fit residual (µV) | rejection (dB) |
-|---|---|---|---|---|---|
-| typ | 1e-3 | 249.93 | 21.44 | 4.25 | 81.33 |
-| slow | 1e-3 | 250.05 | 19.07 | 1.76 | 82.35 |
-| fast | 1e-3 | 249.82 | 22.36 | 7.99 | 80.96 |
-| typ, numerical floor (2.54 MHz off) | 1e-3 | 249.94 | 0.056 | 0.30 | 132.98 |
+| run | reference (mV) | alias (µV) | fit residual (µV) | rejection (dB) |
+|---|---|---|---|---|
+| typ | 249.90 | 19.23 | 3.06 | 82.28 |
+| slow | 250.02 | 17.95 | 1.16 | 82.88 |
+| fast | 249.76 | 19.14 | 7.55 | 82.31 |
 
-Every corner meets the 66 dB row and the 80 dB aim (DR-3), with 1 dB to spare at fast. The
-ideal loop equations give 84.2 dB (design/coeffs.py). On the schematic sah with the earlier
-clkgen and bench ADC the same bench read 86.6–90.4 dB (CI run of commit b61b3e2), so the drawn
-sample-and-hold, the new clock phases or the new ADC model cost 5–9 dB; which of them does is
-not yet separated (the model's agreement in the next issue needs that answer). The floor with
-the tone off lies 52 dB below the typ figure at the bench's reltol 1e-3, so the bench stays at
-1e-3; the schematic typ run moved by 2.3 dB between reltol 1e-3 and 1e-4 (last issue), which
-the floor does not bound.
+Every corner meets the 66 dB row and the 80 dB aim (DR-3). The ideal loop equations give
+84.2 dB (design/coeffs.py). By hand at typ (trap, reltol 1e-3, 2026-12-23, sah and clkgen as
+before commit 3e26275's dummies and late-copy line): extracted sah 82.55 dB, schematic sah
+83.24 dB, and the numerical floor (`make alias-floor`, the 2.54 MHz tone off) 130.21 dB. So
+the drawing costs about 0.7 dB, and the floor lies 48 dB under the figure. The schematic sah
+with the earlier clkgen and bench ADC read 86.6–90.4 dB (CI run of commit b61b3e2, gear); that
+run moved by 2.3 dB between reltol 1e-3 and 1e-4, which the floor does not bound, so the rest
+of the difference is not yet attributed between the new clock phases, the new ADC model and
+the integration.
 
 ## Crossings
 
@@ -129,16 +131,17 @@ The locked corners pair slow with cold and fast with hot. signoff/crossings.toml
 other ends of the specification's ranges: sf and fs at AVDD 3.0 and 3.6 V, −40 and 85 °C and
 DVDD 1.08 and 1.32 V (16 points), ff hot at AVDD 3.0 V, and the passives at wcs with ff and
 at bcs with ss. `make crossings` runs every block's short bench there (by hand, outside CI,
-2026-12-23, this commit's circuits, sch except sah_hold ext):
+2026-12-23, the circuits of commit 92edd75, sch except sah_hold ext; the two misses were mended
+in commit 3e26275 and rerun at their crossing only):
 
 | bench | worst over the 19 crossings | row or target |
 |---|---|---|
 | lvlshift | delay 0.92 ns up, 2.13 ns down; edges 0.34–1.02 ns; out with DVDD absent ≤ 0.1 µV | ≤ 3 ns; 0.3–1 ns; EN off |
-| clkgen | d ≤ 8.36 ns; top plate first ≥ 1.07 ns; late copy ≥ 0.999 ns (sf, 3.6 V, −40 °C); break before make ≥ 1.50 ns | late copy misses 1 ns by 1 ps (listed) |
+| clkgen | d ≤ 8.36 ns; top plate first ≥ 1.07 ns; late copy ≥ 0.999 ns (sf, 3.6 V, −40 °C), 1.186 ns there with the longer line of 3e26275; break before make ≥ 1.50 ns | met with 3e26275 |
 | bias | current 4.27–6.63 µA; AVDD-good trip up 2.45–2.95 V (2.95 V at ss with bcs passives, 50 mV under AVDD's minimum) | |
 | startup | 1.10–2.01 µs | ≤ 20 µs |
 | loop_int1, loop_int2 | PM ≥ 64.6° / 69.1°, CM PM ≥ 70.4° / 69.6° | ≥ 60°, ≥ 45° |
-| loop_sh | PM ≥ 98.5°, CM PM ≥ 65.1°; the operating point failed at fs, 3.6 V, −40 °C, DVDD 1.32 V (listed) | ≥ 60°, ≥ 45° |
+| loop_sh | PM ≥ 98.5°, CM PM ≥ 65.1°; at fs, 3.6 V, −40 °C, DVDD 1.32 V the operating point failed, and with 3e26275's node shunts it reads 103.1°, 79.4° | ≥ 60°, ≥ 45° |
 | sah_hold (ext) | swap settling ≤ 104 ns; held gain error −0.011 to −0.028 % | ≤ 150 ns |
 
 The whole-circuit tone ran by hand at three crossings (`signoff sim signoff/crossings.toml tone`,
@@ -150,46 +153,53 @@ The whole-circuit tone ran by hand at three crossings (`signoff sim signoff/cros
 | fs, AVDD 3.6 V, DVDD 1.08 V, −40 °C | −0.0153 | −120.0 | 94.1 | −0.0159 %, −109.0 dB | 21.4 |
 | ff, AVDD 3.0 V, DVDD 1.08 V, 85 °C | −0.0147 | −104.7 | 90.2 | −0.0296 %, −111.5 dB | 21.8 |
 
-The other crossings have block runs only (pending crossing-tone).
+The other crossings have block runs only, and none of the tone crossings has run on the
+circuits of 3e26275 (pending crossing-tone).
 
 ## Simulation speed (DR-5, DR-20)
 
 The revised run budget (DR-20) is about 6 minutes of one core per 100 µs of whole-circuit
-transient, and CI at most 60 minutes wall on 8 cores and 300 core-minutes in all. **Neither is
-met.** Each whole-circuit run now prints its CPU seconds and simulated microseconds (cpu_s,
-sim_us, rate_min_per_100us; `make test` ends with design/runtime.py's sum over the sign-off).
+transient, and CI at most 60 minutes wall on 8 cores and 300 core-minutes in all. Each
+whole-circuit run prints its CPU seconds and simulated microseconds (cpu_s, sim_us,
+rate_min_per_100us), and `make test` ends with design/runtime.py's sum over the sign-off.
 
-Measured by hand on 2026-12-23 (one run a core, extracted sah):
+Measured by hand on 2026-12-23, one run a core, extracted sah, all on the circuits of commit
+7f848ac (before 3e26275's bottom-plate dummies and late-copy line); the 30 µs runs are that
+commit's tone deck cut short, the others 3e26275's decks:
 
-| run | reltol | CPU (s) | minutes per 100 µs |
-|---|---|---|---|
-| tone, typ, 170 µs | 1e-3 | 1974 | 19.4 |
-| dcgain, typ, 59 µs | 1e-3 | 659 | 18.6 |
-| dcgain, typ, 59 µs | 2e-3 | 519 | 14.7 |
-| dcgain, typ, 59 µs, 10 ns maximum step | 1e-3 | 621 | 17.5 |
-| supply, fast, 88 µs (mostly powered down) | 2e-3 | 443 | 8.4 |
+| run | integration, reltol | sah netlist | CPU (s) | minutes per 100 µs |
+|---|---|---|---|---|
+| tone, typ, first 30 µs | gear, 1e-3 | Magic's, 133 MOS | 243 | 13.5 |
+| the same | gear, 1e-3 | fingers merged, 74 MOS | 214 | 11.9 |
+| the same | trap, 1e-3 | fingers merged | 170 | 9.5 |
+| the same | gear, 2e-3 | fingers merged | 173 | 9.6 |
+| tone, typ, 145 µs | gear, 1e-3 | fingers merged | 1071 | 12.3 |
+| tone, typ, 145 µs | trap, 1e-3 | fingers merged | 840 | 9.7 |
+| alias, typ, 100 µs | trap, 1e-3 | fingers merged | 579 | 9.6 |
+| dcgain, typ and slow, 59 µs (7 runs) | trap, 1e-3 | fingers merged | 336–373 | 9.5–10.5 |
+| wakeup, slow, AVDD 3.6 V, 130 µs | trap, 1e-3 | fingers merged | 820 | 10.5 |
 
-What changed and why the rate went the wrong way:
+What changed to get there:
 
-- Shorter runs (DR-20): wake-up 130 µs (from 200), dcgain 59 µs with its windows from READY +
-  10 µs (from 97), one alias transient, the numerical floor out of CI: 2.73 ms of
-  whole-circuit transient in all, from 4.06.
-- dcgain, wakeup and supply run at reltol 2e-3: the dcgain run read −0.0015 dB against
-  −0.0016 dB at 1e-3, in 21% less CPU time. tone and alias stay at 1e-3 (the alias figure moved
-  by 2.3 dB between 1e-3 and 1e-4). At the DR-22 crossing (slow, AVDD 3.6 V) the wake-up run
-  stopped at 2e-3 and completed at 1e-3, so wakeup goes back to 1e-3 (doc/failures.md). A 10 ns maximum step saved only 6% and is not used.
-- The bench ADC's switches change over 0.5 ns on their own timed phases; the time points per
-  period fell from 270 to 256.
-- But the circuit grew: the extracted sah lists every finger as a device (133 MOS against
-  the schematic's 70 instances) with 562 parasitic capacitors, and the repaired clkgen has 208
-  MOS (142 before). The cost of a time point rose from about 11 to 18 ms, so the rate went
-  from 10.4–12.9 to 15–19 minutes per 100 µs.
+- sah's extracted netlist has its parallel fingers merged (layout/merge_parallel.py: one device
+  of m = N for each group with the same nets, W and L, the junction areas kept), and signoff's
+  `extracted` key points every bench at it; `signoff extract` refuses a layout that does not
+  match its schematic. The figures did not move (tone at typ, gear: THD −111.3 against −111.2 dB,
+  kick area −0.0234 % in both).
+- The whole-circuit decks run trap at reltol 1e-3 (gear stays for the block benches). It takes
+  about half the CPU time of gear at the same reltol with the alias bench's numerical floor at
+  130.21 dB (typ, 48 dB under the figure). It moves the tone's figures by their numerical
+  uncertainty: at typ THD −106.3 dB against gear's −111.3 dB, and the kick area −0.027 %
+  against −0.023 %. The reported figures are trap's.
+- Tone and alias windows open 15 µs after READY (from 40): on the CI runs of 7f848ac the tone
+  figures read within 0.2 dB and alias within 0.9 dB of those at 40 µs. Tone runs 145 µs,
+  alias 100 µs, wakeup 130 µs, dcgain 59 µs.
 
-In the CI run, tone and alias ran at 15.1–15.7 minutes per 100 µs (reltol 1e-3), wakeup and
-dcgain at 11.6–14.1 (2e-3), and `make test` took 68.7 minutes wall and 390.6 core-minutes. Ways
-still open: merge the extracted
-fingers into one device each (signoff's `extracted = path`, which must hold at least half of
-Magic's capacitance), fewer clkgen devices, and fewer edges in the sampling burst.
+In the CI run of 3e26275 the whole circuit ran at 10.0 minutes of one core per 100 µs, and
+`make test` took 41.4 minutes wall and 288.6 core-minutes: the CI budget is met. The rate
+target of about 6 minutes is not (pending ci-budget); on a 2-core machine this CI would take
+about 150 minutes, over the 120-minute limit. Ways still open: fewer clkgen devices (208 MOS,
+about half of the circuit's) and fewer edges in the sampling burst.
 
 ## Set up and run
 
@@ -201,7 +211,7 @@ under `$PDK_ROOT`, and `signoff`), from the project's root:
 
 Both first make a Python virtual environment under build/venv with numpy, scipy, matplotlib
 and pytest (`make setup`). `make demo` draws the sample-and-hold (`make layout`), runs the tone bench at typ on one
-core with it extracted (about 35 minutes), prints its figures (gain, THD, SINAD, kick area, READY time) and writes the held
+core with it extracted (about 15 minutes), prints its figures (gain, THD, SINAD, kick area, READY time) and writes the held
 samples and their spectrum to build/held_tone_typ.png. `make test` is what `.ci/run` calls,
 after installing what it needs; CI then prints the wall time, the core-minutes and the
 pending list. A bench at one corner: `make tone CORNER=slow` (any bench name of

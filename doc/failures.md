@@ -174,8 +174,8 @@ Each failure met while designing: symptom, cause, fix. Newest last.
   DR-22 (cold, AVDD high, DVDD low), at the same place in the period (the CLK shifter's flip),
   now with loaded, 0.3-1 ns edges. The same run at reltol 1e-3 completes and reads 23.38 us
   (by hand, 2026-12-23).
-- Fix: not yet made: the wake-up deck goes back to reltol 1e-3 in the next change; until a
-  sign-off has run it, the row stays on the pending list.
+- Fix: the wake-up deck runs at reltol 1e-3 again (now with trap, Whole-circuit runs too slow
+  below); the same run reads 23.38 us (by hand, 2026-12-23, commit 3e26275's decks).
 
 ## Coupling between the p and n halves of the first sah layouts (sah_hold, extracted)
 - Symptom: the first drawn versions of sah held errors that depended on the previous sample;
@@ -190,6 +190,56 @@ Each failure met while designing: symptom, cause, fix. Newest last.
 - Symptom: the kick area reads -0.027 to -0.040 % on the schematic and -0.03 to -0.08 %
   extracted, against the 0.02 % of DR-1; the old -0.024 % was measured with CMFB edges that
   clkgen never made.
-- Cause: mostly the dip of yt when the new hold set makes (about -0.031 %), then the ADC's
-  kick (-0.009 %) and the p2 charge sharing in set A holds (-0.004 %).
-- Fix: none yet; a 1 ns break-to-make gap changed nothing. The rows are pending (attempt 1).
+- Cause: two parts, found from waveforms across one swap (typ, schematic). At the swap
+  (-0.027 %): the new set's top plate opens first, so when its bottom-plate track switch opens,
+  its channel charge lifts the floating pair by about 0.30 V differential; at the make the top
+  plate puts about -30 mV on the ota_sh input, the loop is open for the 1.3 ns until the late
+  copy makes, and yt dips and recovers with about 9 ns. At CLK falling (-0.010 %): the ADC's
+  kick through Ro, reaching the ota_sh input through stage 1 and the pair's Cgd.
+- Fix: attempt 1, a 1 ns break-to-make gap, changed nothing. Attempt 2: half-size bottom-plate
+  dummies with inverted gates on every set's plates (cells/sah.spice, drawn in layout/sah.tcl),
+  which take the track switch's channel charge back: the swap part falls to about -0.003 %.
+  Attempt 3 (ota_sh's XM5/XM7 at twice the width, gm/Id 16) brought the ADC part down too
+  (typ -0.011 %) but slowed the swap settling by 1.75 ns and doubled stage 2's area; it was not
+  taken. With attempt 2 the extracted sah reads -0.0144 to -0.0167 % (+FS) and -0.0124 to
+  -0.0142 % (-FS), both rows met (sah_edges, typ / slow / fast, by hand, 2026-12-23).
+
+## The +FS kick area read the input step's feedthrough (sah_edges, extracted)
+- Symptom: extracted, the +FS kick area read two to five times the -FS one, and one of its two
+  holds alone read about -0.09 %.
+- Cause: that hold (sample ks+7) is not steady: the bench steps u2 from +FS to -FS inside it,
+  and the drawn sah couples a u2 step into the held yt at -61 to -64 dB (set B's bottom plate
+  and wiring to set A's holding top plate and the ota_sh input, about 0.85 fF per side).
+- Fix: the bench takes the +FS kick over the steady holds ks+5 and ks+6, as its comment
+  always said, and prints the feedthrough on its own (feed_frac, feed_db). The feedthrough
+  itself is not mended yet (signoff/pending, DR-25).
+
+## Whole-circuit runs too slow for the CI budget (DR-20)
+- Symptom: the CI run of 7f848ac took 68.7 min and 390.6 core-minutes (budget 60 and 300), at
+  15 to 19 minutes of one core per 100 us.
+- Cause: the extracted sah listed each of its 133 fingers as a device (74 after merging), gear
+  integration took about twice the points of trap at the same reltol, and the tone and alias
+  windows opened 40 us after READY where 15 us read the same figures.
+- Fix: layout/merge_parallel.py merges Magic's parallel fingers into one device each (m = N,
+  same total junction), signoff's `extracted` key points the benches at it, and `signoff
+  extract` refuses a layout that does not match. The whole-circuit decks run trap at reltol
+  1e-3 (alias floor 130.21 dB at typ, 48 dB under the figure). Windows open 15 us after READY
+  (tone and alias figures of the same CI runs within 0.2 and 0.9 dB of those at 40 us); tone
+  runs 145 us and alias 100 us. By hand the rate became 9.7 to 10.5 minutes per 100 us. Trap
+  reads THD about 5 dB higher than gear at typ (-106.3 against -111.3 dB) and the tone's kick
+  area -0.027 % against -0.023 %: that is the figures' numerical uncertainty at this reltol.
+
+## Late hold copy 1 ps short at sf cold (make crossings, clkgen)
+- Symptom: at sf, AVDD 3.6 V, -40 C, either DVDD end, set A's late copy followed its early
+  phase by 0.999 ns (target 1 ns).
+- Cause: the late-copy line's three long inverters (L 1 um) were sized at fast only.
+- Fix: L 1.2 um; the late copy reads 1.186 ns there and 1.58 to 1.60 ns at the corners, every
+  clk_* row met (clkgen, by hand, 2026-12-23). The planted short copy still fails clk_late_copy
+  (0.94 to 0.98 ns).
+
+## loop_sh lost its operating point at the fs cold crossing (make crossings, loop_sh)
+- Symptom: at fs, AVDD 3.6 V, -40 C, DVDD 1.32 V the operating point failed (gmin and source
+  stepping, then the transient fallback).
+- Cause: the bench's 1e15 ohm node shunts left the floating hold nodes too weakly tied.
+- Fix: rshunt 1e13 ohm: 103.1 deg, CM 79.4 deg there, and the corners' margins unchanged within
+  0.01 deg (loop_sh, by hand on a copy of the crossing's run folder and at typ / slow / fast).
