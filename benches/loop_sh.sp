@@ -74,6 +74,7 @@ XMtbAp_n vcm lo bAp 0 sg13_hv_nmos w=3u l=0.45u ng=1
 XMtbAp_p vcm hi bAp avdd sg13_hv_pmos w=6u l=0.4u ng=1
 XMtbAn_n vcm lo bAn 0 sg13_hv_nmos w=3u l=0.45u ng=1
 XMtbAn_p vcm hi bAn avdd sg13_hv_pmos w=6u l=0.4u ng=1
+* set A's bottom-plate dummies (on)
 XMdbAp_n bAp hi bAp 0 sg13_hv_nmos w=1.5u l=0.45u ng=1
 XMdbAp_p bAp lo bAp avdd sg13_hv_pmos w=3u l=0.4u ng=1
 XMdbAn_n bAn hi bAn 0 sg13_hv_nmos w=1.5u l=0.45u ng=1
@@ -95,6 +96,7 @@ XMtbBp_n vcm hi bBp 0 sg13_hv_nmos w=3u l=0.45u ng=1
 XMtbBp_p vcm lo bBp avdd sg13_hv_pmos w=6u l=0.4u ng=1
 XMtbBn_n vcm hi bBn 0 sg13_hv_nmos w=3u l=0.45u ng=1
 XMtbBn_p vcm lo bBn avdd sg13_hv_pmos w=6u l=0.4u ng=1
+* set B's bottom-plate dummies (off)
 XMdbBp_n bBp lo bBp 0 sg13_hv_nmos w=1.5u l=0.45u ng=1
 XMdbBp_p bBp hi bBp avdd sg13_hv_pmos w=3u l=0.4u ng=1
 XMdbBn_n bBn lo bBn 0 sg13_hv_nmos w=1.5u l=0.45u ng=1

@@ -115,12 +115,13 @@ let ud = v(inp) - v(inn)
 let ad = v(adcp) - v(adcn)
 let fs = 0.8
 
-echo "sah_edges: held error at 0, +FS, -FS (samples ks+2, 3, 6, 7, 10, 11)"
+echo "sah_edges: held error at 0, +FS, -FS (samples ks+2, 3, 5, 6, 10, 11)"
 * sample k: input at the sampling set's trk_e falling (50%), held yt at CLK rising k+1
 let e0 = 0
 let ep = 0
 let en = 0
-foreach k 2 3 6 7 10 11
+* Hold ks+7 carries the input step (feed_frac below), so +FS reads ks+5 and ks+6.
+foreach k 2 3 5 6 10 11
   let tk = 0.1e-6 + (ks + $k)*tc - 20e-9
   meas tran tck when v(CLK)=$&dh rise=1 td=$&tk
   meas tran tsa when v(trkA_e)=$&ah fall=1 td=$&tck

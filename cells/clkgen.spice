@@ -226,7 +226,7 @@ XMBh12 hldBb en_hv AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1
 XMBh13 hldB hldBb VSS VSS sg13_hv_nmos w=0.4u l=0.6u ng=1
 XMBh14 hldB hldBb AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1
 
-* late copy: hldB_l = hldB through three long inverters
+* late copy: hldB_l = hldB through three long inverters (>= 1 ns at fast and at sf cold)
 XMBl1 dlB1 hldB VSS VSS sg13_hv_nmos w=0.3u l=1.2u ng=1
 XMBl2 dlB1 hldB AVDD AVDD sg13_hv_pmos w=0.8u l=1.2u ng=1
 XMBl3 dlB2 dlB1 VSS VSS sg13_hv_nmos w=0.3u l=1.2u ng=1

@@ -33,6 +33,9 @@ a schematic with estimated wire loads.
 
 ![sah layout](doc/plots/sah_layout.png)
 
+The picture is generated: `make layout` writes it as build/layout/sah.png (layout/sah.tcl), and
+doc/plots/sah_layout.png is that file, copied from the drawing of commit 3e26275.
+
 The drawn core is 121 × 388 µm (47 000 µm²): the sixteen 0.25 pF Cs units interleaved A/B
 about a common centroid in a 6 × 6 array with a ring of dummies, ota_sh's input pair as a
 cross-quad, and the p and n halves mirrored. `signoff run signoff/sah.toml` passes DRC, LVS,
@@ -89,7 +92,7 @@ Block figures by hand (bench at each corner, typ / slow / fast):
 |---|---|---|---|
 | clkgen | CLK↑ to sample edge d; top plate first by; late hold copy after; break before make; CMFB edges from CLK↑; S/H phase edges (10–90 %); AVDD current; off | 6.20 / 7.40 / 5.76 ns; 1.42 / 1.40 / 1.42 ns; 1.60 / 1.59 / 1.58 ns (3e26275); 2.29 / 2.32 / 2.23 ns (3e26275); 187.2 / 185.6 / 187.8 ns; 0.53–0.82 ns; 8.9 / 8.0 / 10.1 µA; 1.4 / 0.3 / 3.5 nA | clkgen (sch) |
 | lvlshift | delay up / down; output edges; at the DR-9 corner (slow, AVDD 3.6 V, DVDD 1.08 V, −40 °C) | 0.52/1.56, 0.79/2.17, 0.43/1.39 ns; 0.44–0.81 ns; 0.92/2.12 ns | lvlshift (sch) |
-| sah | held gain error; swap settling to 0.01 %; kick area at +FS / −FS (DR-1 budget 0.02 %) | −0.021 / −0.027 / −0.019 % (sch); 90.5 / 99.2 / 81.9 ns (sch); −0.038/−0.038, −0.040/−0.040, −0.028/−0.028 % (sch); ext with the dummies (3e26275): 92.9 / 101.3 / 84.6 ns, −0.0159/−0.0137, −0.0144/−0.0124, −0.0167/−0.0142 %, u2 feedthrough −62.7 / −64.1 / −61.3 dB | sah_edges on clkgen's phases |
+| sah | held gain error; swap settling to 0.01 %; kick area at +FS / −FS (DR-1 budget 0.02 %) | −0.021 / −0.027 / −0.019 % (sch); 90.5 / 99.2 / 81.9 ns (sch); −0.038/−0.038, −0.040/−0.040, −0.028/−0.028 % (sch); ext with the dummies (3e26275's circuits, by hand on 2026-12-23): held gain error +0.011 / +0.000 / −0.009 % (over the steady +FS holds ks+5 and ks+6, the bench of the commit after e31d22e), 92.9 / 101.3 / 84.6 ns, −0.0159/−0.0137, −0.0144/−0.0124, −0.0167/−0.0142 %, u2 feedthrough −62.7 / −64.1 / −61.3 dB | sah_edges on clkgen's phases |
 | int1, int2, ota_sh | loop phase margins on the bias cell's current | see the table above (pm rows) | loop_int1, loop_int2, loop_sh (sch) |
 
 The kick area is within its budget of 0.02 % since sah's bottom-plate dummies (DR-24): the new

@@ -243,3 +243,11 @@ Each failure met while designing: symptom, cause, fix. Newest last.
 - Cause: the bench's 1e15 ohm node shunts left the floating hold nodes too weakly tied.
 - Fix: rshunt 1e13 ohm: 103.1 deg, CM 79.4 deg there, and the corners' margins unchanged within
   0.01 deg (loop_sh, by hand on a copy of the crossing's run folder and at typ / slow / fast).
+
+## The planted layout open stopped the fault's build, not LVS (signoff/sah.toml, faults)
+- Symptom: after `make layout` began to write the merged netlist, the fault sah_open_via ended
+  as an error ('the fault's build failed, which is no catch').
+- Cause: the fault's build was `make layout`, which now runs `signoff extract`; that refuses a
+  layout that does not match, so the build stopped before LVS could judge it.
+- Fix: the fault builds only the drawing (`make build/layout/sah.gds`); LVS then fails on the
+  open, and sah.toml passes its faults check again (CI run of 3e26275).
