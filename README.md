@@ -82,8 +82,11 @@ and the cause is not separated. The wake-up times are t_us measured from EN; REA
 above are from EN too.
 
 CI time: `make test` took 41.4 minutes wall and 288.6 core-minutes on 8 cores, inside the 60
-minutes and 300 core-minutes of the budget; the whole-circuit runs took 15 478 s of CPU for
-2 576 µs (10.0 minutes of one core per 100 µs, design/runtime.py). The verdict was SIGNOFF OPEN,
+minutes and 300 core-minutes of the budget. A second CI run (fresh clone, empty HOME, commit
+04d5d84, which changes only sah_edges' held-error samples and documents) read the same figures
+in 43.8 minutes and 306.0 core-minutes, 2% over: the core-minutes sit on the limit (pending
+ci-budget). In the first run the whole-circuit runs took 15 478 s of CPU for
+2 576 µs (10.0 minutes of one core per 100 µs, design/runtime.py). Both verdicts were SIGNOFF OPEN,
 exit 0; sah.toml ended SIGNOFF PASS and the 138 project tests passed.
 
 Block figures by hand (bench at each corner, typ / slow / fast):
@@ -198,8 +201,9 @@ What changed to get there:
   figures read within 0.2 dB and alias within 0.9 dB of those at 40 µs. Tone runs 145 µs,
   alias 100 µs, wakeup 130 µs, dcgain 59 µs.
 
-In the CI run of 3e26275 the whole circuit ran at 10.0 minutes of one core per 100 µs, and
-`make test` took 41.4 minutes wall and 288.6 core-minutes: the CI budget is met. The rate
+In the CI runs of 3e26275 and 04d5d84 the whole circuit ran at 10.0 and 10.6 minutes of one core
+per 100 µs, and `make test` took 41.4 and 43.8 minutes wall and 288.6 and 306.0 core-minutes:
+the wall budget is met, the core-minutes are on the limit. The rate
 target of about 6 minutes is not (pending ci-budget); on a 2-core machine this CI would take
 about 150 minutes, over the 120-minute limit. Ways still open: fewer clkgen devices (208 MOS,
 about half of the circuit's) and fewer edges in the sampling burst.

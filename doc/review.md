@@ -29,7 +29,7 @@ then on the pending list (signoff/pending) where it is a row, cell or fault.
 | DR-17 | one plate per Cs cannot be drawn common-centroid | Cs netlisted as four 0.25 pF units, sixteen in all, interleaved A/B in a 6 × 6 array with 20 dummies (layout/sah.tcl); ota_sh's pair split for a cross-quad; signoff/sah.toml: DRC, LVS and its row pass, and a planted open (tests/faults/sah_open_via.patch) must fail LVS | built |
 | DR-18 | noise figure mostly the ADC's kT/C, not labelled an estimate | benches/noise.sp and design/noise.py print each part (the ADC's kT/C through Ro, Cs kT/C shaped, each OTA, resistors, switches, bias, the 1 kΩ source apart) and say the figure is an estimate from .noise; sah comes from signoff's netlist, so the row reads the extracted sah | built; 23.33 µV at typ extracted (by hand) |
 | DR-19 | phase-margin rows on an ideal 5 µA bias | loop_int1, loop_int2, loop_sh take their OTA's bias from the bias cell at each corner and print ibn_ua | built |
-| DR-20 | CI budget does not close; pip into the system Python | .ci/run installs into build/venv; wake-up 130 µs, dcgain windows from READY + 10 µs (59 µs runs), one alias transient, the floor out of CI, tone and alias windows 15 µs after READY, trap at reltol 1e-3 in every whole-circuit deck, sah's extracted fingers merged (layout/merge_parallel.py), `minutes` about twice each run; each whole-circuit run prints cpu_s, sim_us and its rate, and `make test` ends with design/runtime.py's sum | CI budget met in the CI run of 3e26275 (41.4 min wall, 288.6 core-minutes on 8 cores); the rate, 10.0 minutes of one core per 100 µs against about 6, is not (pending ci-budget; README, Simulation speed) |
+| DR-20 | CI budget does not close; pip into the system Python | .ci/run installs into build/venv; wake-up 130 µs, dcgain windows from READY + 10 µs (59 µs runs), one alias transient, the floor out of CI, tone and alias windows 15 µs after READY, trap at reltol 1e-3 in every whole-circuit deck, sah's extracted fingers merged (layout/merge_parallel.py), `minutes` about twice each run; each whole-circuit run prints cpu_s, sim_us and its rate, and `make test` ends with design/runtime.py's sum | CI runs of 3e26275 and 04d5d84: 41.4 and 43.8 min wall, 288.6 and 306.0 core-minutes on 8 cores (wall met, core-minutes on the 300 limit); the rate, 10.0 minutes of one core per 100 µs against about 6, is not (pending ci-budget; README, Simulation speed) |
 | DR-21 | pending list, README and failure log disagree; stale block evidence | the block benches' design targets are rows of the project's configuration (clkgen, lvlshift at the DR-9 corner, sah_edges' kick area), measured in every sign-off; pending list, README and doc/failures.md agree as of this commit | built |
 | DR-22 | CLK level shifter's unloaded output is the steepest edge | lvlshift's outputs loaded and driven by sized inverters (0.44–0.81 ns at the corners, 0.42–0.63 ns at DR-9); every clkgen node carries a wire load, internal edges 0.31–0.98 ns at the corners; rows clk_sh_edge_fastest/slowest; every block's short bench at the 19 crossings of signoff/crossings.toml (`make crossings`, README, Crossings); the tone at three of them by hand | partly: the wake-up run at slow, AVDD 3.6 V still stopped after a CLK edge in the CI run (pending wakeup); the tone at the other crossings not run |
 | DR-23 | held samples interpolated inside a kick | the bench ADC's switches change over 0.5 ns on their own timed phases and hold for 0.5 ns (benches/frame.inc); design/measure.py reads the capacitors in the middle of that hold; tests/test_measure.py models the same ADC, with a kick planted on OUTP − OUTN while its track switch opens | built; a typ tone run read the hold and the tracked value 0.3 ns before the edge within 0.03 µV |
