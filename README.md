@@ -83,7 +83,7 @@ above are from EN too.
 
 CI time: `make test` took 41.4 minutes wall and 288.6 core-minutes on 8 cores, inside the 60
 minutes and 300 core-minutes of the budget. A second CI run (fresh clone, empty HOME, commit
-04d5d84, which changes only sah_edges' held-error samples and documents) read the same figures
+04d5d84, which changes only sah_edges' held-error samples, comments and documents) read the same figures
 in 43.8 minutes and 306.0 core-minutes, 2% over: the core-minutes sit on the limit (pending
 ci-budget). In the first run the whole-circuit runs took 15 478 s of CPU for
 2 576 µs (10.0 minutes of one core per 100 µs, design/runtime.py). Both verdicts were SIGNOFF OPEN,
