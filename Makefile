@@ -14,7 +14,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 WHOLE    := tone alias dcgain wakeup supply
 BLOCKS   := loop_int1 loop_int2 loop_sh startup noise ota_int_ol ota_sh_ol sah_edges lvlshift clkgen bias
-.PHONY: all setup demo rtl layout coeffs test signoff signoff-sah crossings crossings-tone pending $(WHOLE) $(BLOCKS) alias-floor wakeup-3v0 wakeup-3v6 lvlshift-dr9 clean
+.PHONY: all setup demo rtl layout coeffs test signoff signoff-sah crossings crossings-tone pending $(WHOLE) $(BLOCKS) alias-floor alias-ladder alias-bands wakeup-3v0 wakeup-3v6 lvlshift-dr9 clean
 
 all: rtl layout coeffs
 
@@ -27,10 +27,12 @@ $(VENV)/ready:
 
 # The main job: the whole circuit at typ with a 10 kHz full-scale tone, its figures and a plot
 # of its held samples (about 15 minutes on one core).
+TONE_US  := 168.3
 demo: setup rtl layout
-	@echo "== whole circuit at $(CORNER), 10 kHz at full scale, 145 us of transient (about 15 minutes)"
-	$(call SIM,tone)
-	python3 design/plot_held.py $(call RUNS,tone) build/held_tone_$(CORNER).png --label "($(CORNER))"
+	@echo "== whole circuit at $(CORNER), 10 kHz at full scale, $(TONE_US) us of transient (about 20 minutes)"
+	@mkdir -p $(call RUNS,tone) && rm -f $(call RUNS,tone)/run.log
+	$(call SIM,tone) & sim=$$!; python3 design/progress.py $(call RUNS,tone)/run.log $$sim $(TONE_US); wait $$sim
+	python3 design/plot_held.py $(call RUNS,tone) build/held_tone_$(CORNER).png --label "($(CORNER))" --view $(if $(SCHEMATIC),schematic,extracted)
 
 # The sequencer for the whole-circuit benches (Icarus through ngspice's d_cosim).
 rtl: build/rtl/seq_cosim.vvp
@@ -86,6 +88,28 @@ $(WHOLE) $(BLOCKS): rtl setup layout
 # DR-3: the alias bench's numerical floor (the 2.54 MHz tone off), recorded per corner.
 alias-floor: rtl setup
 	$(call SIM,alias_floor)
+
+# R3-2: the alias figure's numerical uncertainty at CORNER, by CI's method with the step cap
+# halved (outside CI, one run a cap in parallel); it stands when the two finest caps agree
+# within 0.3 dB, and U is CI's 5 ns figure's distance from the finest.
+LADDER_CAPS ?= 5e-9,2e-9,1e-9,0.5e-9
+alias-ladder: rtl setup layout
+	signoff sim $(CONFIG) alias --corner $(CORNER) --at tcap=$(LADDER_CAPS) -j 4 --out build/ladder/alias-$(CORNER)
+	python3 design/ladder.py --tolerance 0.3 build/ladder/alias-$(CORNER)/spec/alias/*/ | tee build/ladder/alias-$(CORNER).md
+
+# R3-3: tones at the higher aliasing bands at typ, 2 fs - 20 kHz, 5 fs + 20 kHz and
+# 10 fs + 20 kHz; each stands when its two finest caps agree within 0.5 dB (add a finer cap
+# to BAND_CAPS_k until they do).
+BAND_HZ_2    := 5.1e6
+BAND_HZ_5    := 12.82e6
+BAND_HZ_10   := 25.62e6
+BAND_CAPS_2  ?= 1e-9,0.5e-9
+BAND_CAPS_5  ?= 0.5e-9,0.25e-9
+BAND_CAPS_10 ?= 0.5e-9,0.25e-9,0.125e-9
+alias-bands: alias-band-2 alias-band-5 alias-band-10
+alias-band-%: rtl setup layout
+	signoff sim $(CONFIG) alias --corner typ --at fhi=$(BAND_HZ_$*) --at tcap=$(BAND_CAPS_$*) -j 3 --out build/ladder/band-$*
+	python3 design/ladder.py --tolerance 0.5 build/ladder/band-$*/spec/alias/*/ | tee build/ladder/band-$*.md
 
 # The wake-up row at both ends of the AVDD range.
 wakeup-3v0: rtl setup

@@ -1,17 +1,7 @@
-bias: output currents, vcm, AVDD-good trip points, own AVDD current, off current
-* What: (a) EN high, AVDD steady: the three ibn currents, vcm, bias_ok, and the bias block's own
-*   AVDD current (its supply current less the three output currents); (b) EN low and (c) DVDD
-*   absent (DVDD pin at VSS, EN through an lvlshift on no DVDD): the block's AVDD current, the
-*   worse printed as off_na; (d) AVDD ramped slowly from {vdd}-1.2 V up to {vdd}+0.2 V and back
-*   (100 us each way) with EN high: AVDD where bias_ok rises (trip_up_v) and falls (trip_dn_v).
-* Conditions: EN from a DVDD-level source (0.5 ns edges) through the kit's sg13g2_buf_1 and an
-*   lvlshift (powered from its own AVDD source so it is not counted).  Each ibn output loaded by
-*   a diode-connected sg13_hv_nmos (w 2u, l 2u) through a 0 V ammeter.  AVDD = {vdd},
-*   DVDD = {dvdd}.  EN rises at 1 us; (a) read at 40 us, (b) (c) averaged over 150-200 us.
-* Serves: design bench of the bias block (no locked row; bias_startup is in startup.sp).
-*   Runs in about 20 s.
+bias -- bias cell bench
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 VD DVDD 0 {dvdd}
+* lvlshift supply, outside the AVDD currents
 VAL AVDDL 0 {vdd}
 * (a) active
 VA AVDD 0 {vdd}
@@ -19,6 +9,7 @@ VEN ens 0 PWL(0 0 1u 0 1.0005u {dvdd})
 XDRV en ens DVDD 0 sg13g2_buf_1
 XLS AVDDL DVDD 0 en en_hv en_hvb lvlshift
 XB AVDD DVDD 0 en_hv i1 i2 ish vcm ok bias
+* diode loads through ammeters
 VM1 i1 i1l 0
 XL1 i1l i1l 0 0 sg13_hv_nmos w=2u l=2u ng=1
 VM2 i2 i2l 0
@@ -32,14 +23,14 @@ XLSO AVDDL DVDD 0 0 en_hvo en_hvbo lvlshift
 XL1O i1o i1o 0 0 sg13_hv_nmos w=2u l=2u ng=1
 XL2O i2o i2o 0 0 sg13_hv_nmos w=2u l=2u ng=1
 XL3O isho isho 0 0 sg13_hv_nmos w=2u l=2u ng=1
-* (c) DVDD absent: EN source and driver unpowered, lvlshift and bias see DVDD = 0
+* (c) DVDD absent
 VAN AVDDN 0 {vdd}
 XLSN AVDDL 0 0 0 en_hvn en_hvbn lvlshift
 XBN AVDDN 0 0 en_hvn i1n i2n ishn vcmn okn bias
 XL1N i1n i1n 0 0 sg13_hv_nmos w=2u l=2u ng=1
 XL2N i2n i2n 0 0 sg13_hv_nmos w=2u l=2u ng=1
 XL3N ishn ishn 0 0 sg13_hv_nmos w=2u l=2u ng=1
-* (d) AVDD-good trip points: slow triangle on AVDDT with EN high
+* (d) AVDD triangle, EN high
 VAT AVDDT 0 PWL(0 {vdd-1.2} 10u {vdd-1.2} 110u {vdd+0.2} 210u {vdd-1.2})
 VENT enst 0 {dvdd}
 XDRVT ent enst DVDD 0 sg13g2_buf_1

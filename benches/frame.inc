@@ -8,6 +8,9 @@
 .include cells/selaaf.spice
 
 .param ts=390.625n
+* READY at most this long after EN (the project's row ready_after_en); every run's length
+* follows from it, so a late READY fails that row and not the windows of five others
+.param ready_max=25u
 * 1e12 ohm from every node to ground: without it, runs stopped with 'timestep too small' during
 * the power-up ramp (at 0.12-0.17 us) and once at 18.7 us (doc/failures.md). It adds under
 * 2 nA to the AVDD current (about 500 nodes at <= 3.6 V).

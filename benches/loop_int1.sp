@@ -1,35 +1,4 @@
-loop_int1 -- loop gain of int1's OTA in its integrator, differential and common mode
-* What: Tian's loop-gain probe (a series voltage and a shunt current injection, two .ac runs
-*   each: Tv = -v(return)/v(forward), Ti = i(into return side)/i(into forward side),
-*   T = (Tv*Ti - 1)/(Tv + Ti + 2)), differential and common mode.
-*   DM break: at the top-plate terminal of each C1 (the cap's own 55 mohm series element,
-*   set open and replaced by the probe), so the OTA keeps all its real loads: C1 to the
-*   virtual ground, Rin1/Rfb1, the reset switch, its own CMFB and the int2 load.
-*   CM break: at the top-plate terminal of the CMFB sense capacitors Cs inside ota_int,
-*   where every path of the CMFB loop passes (output -> Cs -> cmc -> PMOS loads).
-*   Antisymmetric probes on the two sides give the DM loop, equal probes the CM loop.
-* SC CMFB phase during .op/.ac: p1 (p1 high, p2 low): Cs alone senses the outputs while Cr
-*   is refreshed between vbp and vcm.  The DM loop is also run in phase p2 (Cr across Cs)
-*   and pm_deg is the worse of the two; the CM loop is run in p1 only (in p2 Cr would be a
-*   second path around the break).
-* DC point: each output returns to its C1's virtual ground through 1 GH (what the reset
-*   switch does, open at AC); the CMFB's steady state cmc = vbp + (out_cm - vcm) is set by a
-*   bench source through 1 GH into xota.cmc (open at AC).
-* Conditions: xp/xn from a source at AVDD/2 through 1 kohm; yp/yn from an ideal AVDD/2 source
-*   standing in for the S/H OTA's low-impedance output; up/un each load int2's R2 (200 kohm
-*   rppd into a source at AVDD/2 that stands in for int2's virtual ground) plus 20 fF of wire.
-*   ibn from the bias cell at the corner (its int1 output; the other two into diode loads),
-*   printed as ibn_ua.  vcm from an AVDD/2 source; en_hv high, rst_hv low (released), from
-*   sources with 0.5 ns edges (static here).
-* Figures: pm_deg, cm_pm_deg (rows pm_int1, pm_int1_cm), gbw_mhz (DM loop crossover, p1),
-*   cm_ugf_mhz, a0_db (OTA DM gain out/in at 10 Hz with its real loads), rst_leak_pa (DC
-*   current at the virtual-ground terminal of one released reset switch, |NMOS| + |PMOS|
-*   drain currents, channel and junctions, with 0.4 V across it, from .op, the worse sign).
-* The probes and fixtures reach nets inside the cells by name (sump/sumn, the C's and Cs's
-*   internal node 1 and series element r1, xota.cmc, xota.vbp, the reset devices): a
-*   rename in int1/int2/ota_int must be followed here; schematic runs only.
-* Serves rows pm_int1, pm_int1_cm.  Runs in about 2 s at one corner.
-
+loop_int1 -- int1 OTA loop gain
 VDD AVDD 0 {vdd}
 VSS VSS 0 0
 Vdvdd DVDD 0 {dvdd}
@@ -54,18 +23,20 @@ XLb2 ib2 ib2 VSS VSS sg13_hv_nmos w=2u l=2u ng=1
 XLb3 ib3 ib3 VSS VSS sg13_hv_nmos w=2u l=2u ng=1
 XDUT AVDD VSS xp xn yp yn up un vcm ibn p1 p1b p2 p2b rst_hv rst_hvb en_hv int1
 
-* sources: x through 1 kohm from AVDD/2, y ideal at AVDD/2
+* sources: x through 1 kohm, y ideal (the S/H OTA's stand-in)
 Rsxp vcmin xp 1k
 Rsxn vcmin xn 1k
 Vyp yp yy 0
 Vyn yn yy 0
-* loads: int2's R2 into its virtual ground, and wire
+* loads: int2's R2 into a stand-in virtual ground, and wire
 XRl2p up vg2 VSS rppd w=2u l=1547.4u b=0
 XRl2n un vg2 VSS rppd w=2u l=1547.4u b=0
 Vvg2 vg2 0 {vdd/2}
 Cwup up 0 20f
 Cwun un 0 20f
 
+* Fixtures and probes below reach nets inside the cells by name: follow a rename in
+* int1 or ota_int here.
 * DC fixture: outputs back to their virtual grounds (offset d for the switch-leak check)
 Lfbp up fbp 1e9
 Vofp fbp xdut.sumn dc 0
@@ -95,6 +66,7 @@ alter r.xdut.xc1p.r1 resistance=1e15
 alter r.xdut.xc1n.r1 resistance=1e15
 alter r.xdut.xota.xcsa.r1 resistance=1e15
 alter r.xdut.xota.xcsb.r1 resistance=1e15
+* device currents by instance name need --schematic
 save up un xdut.sump xdut.sumn xdut.xc1n.1 xdut.xota.cmc xdut.xota.xcsa.1 vzp#branch vzca#branch @n.xdut.xmrp_n.nsg13_hv_nmos[ide] @n.xdut.xmrp_p.nsg13_hv_pmos[ide] avdd vib#branch
 
 op
@@ -133,6 +105,7 @@ alter Izp ac = 0
 alter Izn ac = 0
 
 * ---- CM, phase p1 ----
+* In p2, Cr would be a second path around the break, so the CM loop runs in p1 only.
 alter Vzca ac = 1
 alter Vzcb ac = 1
 ac dec 40 10 1e9

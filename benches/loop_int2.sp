@@ -1,36 +1,4 @@
-loop_int2 -- loop gain of int2's OTA in its integrator, differential and common mode
-* What: Tian's loop-gain probe (a series voltage and a shunt current injection, two .ac runs
-*   each: Tv = -v(return)/v(forward), Ti = i(into return side)/i(into forward side),
-*   T = (Tv*Ti - 1)/(Tv + Ti + 2)), differential and common mode.
-*   DM break: at the top-plate terminal of each C2 (the cap's own 55 mohm series element,
-*   set open and replaced by the probe), so the OTA keeps all its real loads: C2 to the
-*   virtual ground, R2/Rfb2, the reset switch, its own CMFB and the S/H tracking set.
-*   CM break: at the top-plate terminal of the CMFB sense capacitors Cs inside ota_int,
-*   where every path of the CMFB loop passes (output -> Cs -> cmc -> PMOS loads).
-*   Antisymmetric probes on the two sides give the DM loop, equal probes the CM loop.
-* SC CMFB phase during .op/.ac: p1 (p1 high, p2 low): Cs alone senses the outputs while Cr
-*   is refreshed between vbp and vcm.  The DM loop is also run in phase p2 (Cr across Cs)
-*   and pm_deg is the worse of the two; the CM loop is run in p1 only (in p2 Cr would be a
-*   second path around the break).
-* DC point: each output returns to its C2's virtual ground through 1 GH (what the reset
-*   switch does, open at AC); the CMFB's steady state cmc = vbp + (out_cm - vcm) is set by a
-*   bench source through 1 GH into xota.cmc (open at AC).
-* Conditions: u1p/u1n from an ideal AVDD/2 source standing in for int1's OTA output (low
-*   impedance); yp/yn from an ideal AVDD/2 source standing in for the S/H OTA's output; up/un
-*   each load the S/H tracking set, 1 pF (cap_cmim, bottom plate towards u2) through a 1 kohm
-*   switch to AVDD/2, connected (tracking, the heavier of its two states), plus 20 fF of wire.
-*   ibn from the bias cell at the corner (its int2 output; the other two into diode loads),
-*   printed as ibn_ua.  vcm from an AVDD/2 source; en_hv high, rst_hv low (released), from
-*   sources with 0.5 ns edges (static here).
-* Figures: pm_deg, cm_pm_deg (rows pm_int2, pm_int2_cm), gbw_mhz (DM loop crossover, p1),
-*   cm_ugf_mhz, a0_db (OTA DM gain out/in at 10 Hz with its real loads), rst_leak_pa (DC
-*   current at the virtual-ground terminal of one released reset switch, |NMOS| + |PMOS|
-*   drain currents, channel and junctions, with 0.4 V across it, from .op, the worse sign).
-* The probes and fixtures reach nets inside the cells by name (sump/sumn, the C's and Cs's
-*   internal node 1 and series element r1, xota.cmc, xota.vbp, the reset devices): a
-*   rename in int1/int2/ota_int must be followed here; schematic runs only.
-* Serves rows pm_int2, pm_int2_cm.  Runs in about 2 s at one corner.
-
+loop_int2 -- int2 OTA loop gain
 VDD AVDD 0 {vdd}
 VSS VSS 0 0
 Vdvdd DVDD 0 {dvdd}
@@ -55,12 +23,12 @@ XLb1 ib1 ib1 VSS VSS sg13_hv_nmos w=2u l=2u ng=1
 XLb3 ib3 ib3 VSS VSS sg13_hv_nmos w=2u l=2u ng=1
 XDUT AVDD VSS u1p u1n yp yn up un vcm ibn p1 p1b p2 p2b rst_hv rst_hvb en_hv int2
 
-* sources: u1 and y ideal at AVDD/2
+* sources: ideal stand-ins for int1's and the S/H OTA's outputs
 Vu1p u1p u1 0
 Vu1n u1n u1 0
 Vyp yp yy 0
 Vyn yn yy 0
-* loads: the S/H tracking set (1 kohm switch, 1 pF) to AVDD/2, and wire
+* loads: the S/H set tracking (its heavier state), and wire
 Rswp up shp 1k
 Rswn un shn 1k
 XCshp vsh shp cap_cmim w=25.8u l=25.8u
@@ -69,6 +37,8 @@ Vvsh vsh 0 {vdd/2}
 Cwup up 0 20f
 Cwun un 0 20f
 
+* Fixtures and probes below reach nets inside the cells by name: follow a rename in
+* int2 or ota_int here.
 * DC fixture: outputs back to their virtual grounds (offset d for the switch-leak check)
 Lfbp up fbp 1e9
 Vofp fbp xdut.sumn dc 0
@@ -81,7 +51,7 @@ Lcm cmref xdut.xota.cmc 1e9
 * starting point for the operating point
 .nodeset v(up)={vdd/2} v(un)={vdd/2} v(xdut.xota.x1p)=0.7 v(xdut.xota.x1n)=0.7 v(xdut.xota.cm1)=0.7 v(xdut.xota.tail)={vdd/2+0.7}
 
-* Tian probes.  DM: forward node = OTA input (sump/sumn), return = C1's plate.
+* Tian probes.  DM: forward node = OTA input (sump/sumn), return = C2's plate.
 Vzp xdut.sump xdut.xc2n.1 dc 0 ac 0
 Vzn xdut.sumn xdut.xc2p.1 dc 0 ac 0
 Izp 0 xdut.sump dc 0 ac 0
@@ -98,6 +68,7 @@ alter r.xdut.xc2p.r1 resistance=1e15
 alter r.xdut.xc2n.r1 resistance=1e15
 alter r.xdut.xota.xcsa.r1 resistance=1e15
 alter r.xdut.xota.xcsb.r1 resistance=1e15
+* device currents by instance name need --schematic
 save up un xdut.sump xdut.sumn xdut.xc2n.1 xdut.xota.cmc xdut.xota.xcsa.1 vzp#branch vzca#branch @n.xdut.xmrp_n.nsg13_hv_nmos[ide] @n.xdut.xmrp_p.nsg13_hv_pmos[ide] avdd vib#branch
 
 op
@@ -136,6 +107,7 @@ alter Izp ac = 0
 alter Izn ac = 0
 
 * ---- CM, phase p1 ----
+* In p2, Cr would be a second path around the break, so the CM loop runs in p1 only.
 alter Vzca ac = 1
 alter Vzcb ac = 1
 ac dec 40 10 1e9

@@ -1,27 +1,7 @@
-ota_int_ol -- ota_int alone: open-loop gain, GBW, swing, AVDD current, noise, off current
-* What: ota_int open loop in a DC fixture.  DM DC point: the output difference returns to
-*   the inputs through 1 GH (a short at DC, open above 1 Hz); the AC/noise input reaches inp
-*   through 1 F.  CM DC point: the SC CMFB's steady state, cmc = vbp + (out_cm - vcm), is
-*   set at DC by a bench source through 1 GH into the internal node xota.cmc (open at AC).
-*   During .op/.ac/.noise the SC CMFB sits in phase p1 (p1 high, p2 low): Cs alone senses
-*   the outputs, Cr is being refreshed between vbp and vcm.
-* Conditions: ibn fed 5 uA from an ideal source (stands in for the bias block; its current
-*   is not in iavdd); vcm = AVDD/2 from a source; en_hv at AVDD; load 2 pF per side
-*   (int2's 1 pF S/H set plus C2's series share, rounded up).
-* Figures: a0_db (DM gain at 10 Hz), gbw_mhz (unity-gain frequency of the open-loop DM
-*   gain with the 2 pF loads), pm_ol_deg (phase margin of that unity feedback),
-*   swing_v (largest per-side output excursion about vcm at which the incremental DM gain
-*   is still within 6 dB of A0, from a .dc sweep; the worse side), a06_db (incremental
-*   gain at 0.6 V per side), iavdd_ua (AVDD pin current from an 8 us transient with the CMFB
-*   clocks running at 2.56 MHz, mean over the last 4 periods), noise_uvrms (input-referred DM noise
-*   20 Hz..20 kHz, .noise with the default solver), off_na (AVDD current with en_hv low,
-*   ibn unfed and the clocks stopped low as clkgen leaves them, after 5 us of a transient).
-* ibias (default 5 uA) may be set with --at ibias=3u / 7.5u for the bias block's ~0.6x at
-*   slow and ~1.5x at fast.
-* Serves: design targets of ota_int (no locked row).  Runs in about 15 s at one corner.
-
+ota_int_ol -- ota_int open loop
 VDD AVDD 0 {vdd}
 VSS VSS 0 0
+* ibn stand-in on its own supply, outside iavdd; set ibias with --at
 Vbsup bsup 0 {vdd}
 .param ibias=5u
 Iref bsup ibn {ibias}
@@ -56,7 +36,7 @@ Lcm cmref xota.cmc 1e9
 * rppd noise check: 200 kohm from rchk to a 0 V input source (no current flows)
 XRchk rchk rchkb VSS rppd w=2u l=1547.4u b=0
 Vrchk rchkb 0 dc 0 ac 1
-* load
+* load: int2's S/H set and C2's share, rounded up
 CLp outp 0 2p
 CLn outn 0 2p
 

@@ -1,35 +1,7 @@
-ota_sh_ol -- ota_sh alone: open-loop gain, GBW, swing, current, slew rate, hold noise, off current
-* What: the sample-and-hold OTA in fixtures.
-*   a0_db, gbw_mhz: open-loop differential gain at 10 Hz and its unity-gain frequency.  The
-*     loop is closed for DC only (1e9 ohm noiseless resistors from ideal sources, input common mode held at vcm);
-*     the signal enters through 1 F.  Loads per side: Rfb1||Rfb2 = 100 kohm rppd to vcm, and
-*     Ro = 8 kohm rppd into the ADC's 2 pF.
-*   swing_v: per-side output excursion about vcm at which the incremental open-loop gain
-*     has fallen to half its peak (-6 dB), the smaller of the two directions; an ideal DC
-*     loop sets the output, the differential input is read from its own node.  Same loads.
-*   iavdd_ua: AVDD current at the operating point, output at vcm, without the 5 uA reference.
-*   sr_vus: differential slew rate, the largest |d(vod)/dt| from 10 ns after the input edge
-*     (past the feedthrough) of a 1.6 V differential output step in a
-*     capacitive inverting stage (1 pF cap_cmim in, 1 pF cap_cmim feedback per side, same
-*     loads), input step 0.5 ns.
-*   noise_uv: hold-phase output noise, differential at yt, 1 kHz to 1 GHz, from .noise of a
-*     sah with set A holding (static phases, set B tracking vcm): ota_sh, its switches, Cs,
-*     Rfb 100 kohm, Ro and 2 pF per side.  The hold's DC operating point comes from the same
-*     1e9 ohm noiseless paths.  ngspice has no periodic noise: this is the noise an ADC sample
-*     sees from the held output, an estimate.  noise_pins_uv: the same at the pins, after
-*     Ro and the 2 pF (what the ADC samples; it includes Ro's kT/C on the 2 pF, about
-*     64 uV differential at 27 C, which any source gives the ADC's capacitor).
-*   off_na: AVDD current of a separate instance with en_hv low, ibn carrying no current and
-*     vcm at VSS (as the bias block leaves them), averaged over 300-400 ns of the slew-rate
-*     transient; its output voltage is printed as off_vocm_v (the outputs are
-*     high-impedance and follow the loads to vcm).
-* Bias: an ideal 5 uA current into ibn from a separate supply at AVDD; vcm from an ideal
-*   AVDD/2 source; CMFB phases static, p1 high (switched caps on vcm and ibn).
-* Serves: design of ota_sh (make target, no locked row).
-* Run time: about 20 s at one corner.
-
+ota_sh_ol -- ota_sh open loop
 .include cells/ota_sh.spice
 Vdd avdd 0 {vdd}
+* ibn stand-ins on their own supply, outside iavdd
 Vref avddr 0 {vdd}
 Vcm vcm 0 {vdd/2}
 Iref avddr ibn 5u
@@ -115,6 +87,8 @@ XRfbp2 soutp vcm 0 rppd w=0.5u l=196.8u b=0
 XRfbn2 soutn vcm 0 rppd w=0.5u l=196.8u b=0
 
 * ==== fixture 3: hold noise (sah, set A holding) ====
+* This fixture has found no operating point since ota_sh's larger sink and off-state clamp
+* (doc/failures.md); the run stalls here.
 Vdd3 avdd3 0 {vdd}
 Iref3 avddr ibn3 5u
 Vhi hi 0 {vdd}

@@ -1,14 +1,4 @@
-startup: bias start-up after EN rising and on a slow AVDD ramp
-* What: (a) EN rising with AVDD steady: time from EN (50% of DVDD) until the ibn_sh current
-*   stays within 1% of its final value; also bias_ok rising and vcm settling to 0.1%.
-*   (b) AVDD ramping 0 -> {vdd} over 1 ms with EN high: time from AVDD crossing 3.0 V (or the
-*   end of the ramp when {vdd} < 3.0 V) until the ibn_sh current stays within 1% of its final
-*   value.  t_us is the worse of the two; a bias that stays at zero prints no t_us.
-* Conditions: EN from a DVDD-level source (0.5 ns edges) through the kit's sg13g2_buf_1 on DVDD
-*   and an lvlshift on AVDD into en_hv.  Each of ibn_i1, ibn_i2, ibn_sh loaded by a diode-connected
-*   sg13_hv_nmos (w 2u, l 2u), as in the OTAs.  AVDD = {vdd}, DVDD = {dvdd}.  EN rises at 2 us;
-*   final values at 0.10 ms for (a) and 1.03 ms for (b).
-* Serves: row bias_startup (startup.t_us <= 20 us at every corner).  Runs in about 30 s.
+startup -- bias cell start-up
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 VD DVDD 0 {dvdd}
 * (a) EN rising, AVDD steady
@@ -17,6 +7,7 @@ VEN ens 0 PWL(0 0 2u 0 2.0005u {dvdd})
 XDRV en ens DVDD 0 sg13g2_buf_1
 XLS AVDD DVDD 0 en en_hv en_hvb lvlshift
 XB AVDD DVDD 0 en_hv i1 i2 ish vcm ok bias
+* diode loads as in the OTAs
 XL1 i1 i1 0 0 sg13_hv_nmos w=2u l=2u ng=1
 XL2 i2 i2 0 0 sg13_hv_nmos w=2u l=2u ng=1
 VM ish ishl 0
@@ -45,6 +36,7 @@ meas tran ifinr find i(VMR) at=1.03m
 * last time outside the +-1% band after the reference instant
 let outa = (abs(i(VM)-ifin) gt 0.01*abs(ifin)) * (time gt t_en0) * (time lt 100u)
 let t_en_s = vecmax(time*outa) - t_en0
+* reference instant: AVDD at 3.0 V, or the ramp's end below it
 let vthr = 3.0
 if vdd_v lt 3.0
   let vthr = vdd_v

@@ -1,9 +1,10 @@
 selaaf wakeup bench -- EN rising to held samples within 0.1% of final, DC input at 3/4 FS
 
 * supplies ramp from 0; EN rises at 2.5 us
+.param t_en=2.5u
 Vavdd AVDD 0 pwl(0 0 2u {vdd})
 Vdvdd DVDD 0 pwl(0 0 2u {dvdd})
-Ven en_src 0 pwl(0 0 2.5u 0 2.5005u {dvdd})
+Ven en_src 0 pwl(0 0 {t_en} 0 {t_en+0.5n} {dvdd})
 
 * 3/4 FS DC
 Vsrcp srcp 0 {vdd/2+0.3}

@@ -13,7 +13,7 @@ USAGE = """usage: python3 design/measure.py BENCH [FOLDER]
 FS_HZ = 2.56e6
 TS_S = 1.0 / FS_HZ
 FS_V = 0.8                  # full scale, V peak differential
-SETTLE_S = 15e-6            # tone and alias windows open this long after READY (NTF poles 0.55: 1e-8 in 30 samples)
+SETTLE_S = 40e-6            # tone and alias windows open this long after READY, as the locked rows say
 DCGAIN_SETTLE_S = 10e-6     # dcgain windows open this long after READY and after the step
 DCGAIN_COUNT = 13           # held samples in each dcgain window (5 us)
 FINAL_S = 25e-6             # wakeup's final value is the mean over the run's last 25 us
@@ -21,7 +21,9 @@ DRIFT_MAX = 2e-4            # ... refused if its two halves differ by more than 
 TONE_HZ = 10e3              # tone bench source: FS_V * sin(2 pi TONE_HZ t), from t = 0
 PHASE_MAX_DEG = 30.0
 ALIAS_FLOOR = 1e-8          # an alias 160 dB below its reference is no reading
+FOLLOW_MAX = 0.03           # supply: held samples within 3% of the DC input (dc_gain allows 2.3%), or the loop is not working
 READ_AFTER_S = 0.5e-9       # held sample read this long after CLK's 50% crossing, in the ADC's hold
+ALIAS_HZ = 20e3             # the alias bench's tone folds here: 2.54 MHz, or k fs +- 20 kHz by hand
 
 
 class NoValue(Exception):
@@ -103,10 +105,19 @@ def half_dvdd(wave):
 
 
 def ready_time(wave):
+    """READY's first rise; a run in which READY falls again after it gives no value."""
     t = wave["time"]
-    rises = rising_crossings(t, signal(wave, "v(ready)"), half_dvdd(wave))
+    ready = signal(wave, "v(ready)")
+    level = half_dvdd(wave)
+    rises = rising_crossings(t, ready, level)
     if rises.size == 0:
         raise NoValue("READY never rose: the run gives no value (DR-4)")
+    falls = rising_crossings(t, -ready, -level)
+    falls = falls[falls > rises[0]]
+    if rises.size > 1 or falls.size:
+        again = falls[0] if falls.size else rises[1]
+        raise NoValue(f"READY rose at {rises[0]*1e6:.2f} us and fell or rose again at {again*1e6:.2f} us: "
+                      "the sequencer restarted during the run")
     return rises[0]
 
 
@@ -176,7 +187,7 @@ def source_phase_deg(bin_1, t_first):
 
 
 def tone(folder):
-    """10 kHz at FS: gain (signed by its phase against the source), THD with H2 and H3, SINAD
+    """10 kHz at FS: gain (signed by its phase against the source), THD over H2 to H9, H2 and H3, SINAD
     over one signal period (256 samples), and the kick area."""
     wave = read_raw(os.path.join(folder, "tone.raw"))
     figures = run_time(folder, "tone", wave)
@@ -220,12 +231,17 @@ def tone_amplitude(t, v, f_hz, start_s, stop_s):
     return float(np.hypot(coef[3], coef[4]))
 
 
-def alias_fit(t, y, t_zero):
+def alias_hz(tone_hz):
+    """Where a tone folds to in the held samples' band."""
+    return abs(tone_hz - round(tone_hz / FS_HZ) * FS_HZ)
+
+
+def alias_fit(t, y, t_zero, f_alias_hz=ALIAS_HZ):
     """One least-squares fit of the held samples: offset, the 1 kHz reference at its known
     phase (zero crossing at t_zero, DR-11) and in quadrature, and the 20 kHz alias in sine and
     cosine. Returns (reference in phase, reference in quadrature, alias amplitude, rms residual)."""
     w_ref = 2 * np.pi * 1e3 * (t - t_zero)
-    w_alias = 2 * np.pi * (FS_HZ - 2.54e6) * (t - t[0])
+    w_alias = 2 * np.pi * f_alias_hz * (t - t[0])
     basis = np.column_stack([np.ones_like(t), np.sin(w_ref), np.cos(w_ref),
                              np.sin(w_alias), np.cos(w_alias)])
     coef, *_ = np.linalg.lstsq(basis, y, rcond=None)
@@ -234,32 +250,39 @@ def alias_fit(t, y, t_zero):
 
 
 def alias(folder, floor=False):
-    """The 2.54 MHz tone (alias at 20 kHz) against the 1 kHz reference, both in one run."""
+    """The tone above the clock (2.54 MHz; alias at 20 kHz) against the 1 kHz reference, both
+    in one run."""
     n = 128                                   # one 20 kHz alias period
     wave = read_raw(os.path.join(folder, "alias.raw"))
     figures = run_time(folder, "alias", wave)
     side = side_values(folder, "alias.side")
+    tone_hz = side["tone_hz"]
+    if not abs(alias_hz(tone_hz) - ALIAS_HZ) < 1.0:
+        raise NoValue(f"a tone at {tone_hz/1e6:.6f} MHz folds to {alias_hz(tone_hz)/1e3:.3f} kHz, "
+                      f"not to the {ALIAS_HZ/1e3:.0f} kHz that one window holds a period of")
     t_ready = ready_time(wave)
     t_n, y_n = held(wave)
     tw, yw = window(t_n, y_n, t_ready + SETTLE_S, n, "alias")
     ref, ref_quad, a_alias, resid = alias_fit(tw, yw, side["tzero"])
     t = wave["time"]
     pins = signal(wave, "v(inp)") - signal(wave, "v(inn)")
-    tone_at_pins = tone_amplitude(t, pins, 2.54e6, tw[0], tw[-1])
+    tone_at_pins = tone_amplitude(t, pins, tone_hz, tw[0], tw[-1])
     source = 2 * 0.125                        # differential peak of either tone
     if not abs(20 * np.log10(max(ref, 1e-30) / source)) <= 1:
         raise NoValue(f"the 1 kHz reference reads {ref*1e3:.3f} mV in phase, not within 1 dB of {source*1e3:.0f} mV")
     if floor:
         if side["tone_v"] != 0 or tone_at_pins > 1e-3 * source:
-            raise NoValue(f"the floor run has a 2.54 MHz tone ({tone_at_pins*1e3:.3f} mV at the pins)")
+            raise NoValue(f"the floor run has a tone at {tone_hz/1e6:.3f} MHz ({tone_at_pins*1e3:.3f} mV at the pins)")
     else:
         if side["tone_v"] != source or not abs(20 * np.log10(max(tone_at_pins, 1e-30) / source)) <= 1:
-            raise NoValue(f"the 2.54 MHz tone reads {tone_at_pins*1e3:.3f} mV at the pins, not within 1 dB of {source*1e3:.0f} mV")
+            raise NoValue(f"the {tone_hz/1e6:.3f} MHz tone reads {tone_at_pins*1e3:.3f} mV at the pins, "
+                          f"not within 1 dB of {source*1e3:.0f} mV")
     if not a_alias > ALIAS_FLOOR * ref:
         raise NoValue(f"the alias reads {a_alias*1e6:.6f} uV, below any transient's numerical floor: "
                       "a dead alias path or a wrong window")
     return figures + [
         ("t_ready_us", t_ready * 1e6, ".3f"),
+        ("tone_mhz", tone_hz / 1e6, ".5f"),
         ("ref_mv", ref * 1e3, ".4f"),
         ("ref_quad_mv", ref_quad * 1e3, ".4f"),
         ("tone_at_pins_mv", tone_at_pins * 1e3, ".3f"),
@@ -341,7 +364,7 @@ def wakeup(folder):
 
 def supply(folder):
     """AVDD current: off (EN low, CLK running; then DVDD absent) and the worse of the two, and
-    active over 32 periods from READY + 10 us."""
+    active over 32 periods from READY + 10 us, while the held samples follow the DC input."""
     wave = read_raw(os.path.join(folder, "supply.raw"))
     figures = run_time(folder, "supply", wave)
     t = wave["time"]
@@ -365,8 +388,15 @@ def supply(folder):
     active = mean_over(edges[0], edges[-1])
     if not active > 0:
         raise NoValue(f"the active AVDD current reads {active*1e3:.4f} mA")
+    t_held, y_held = held(wave)
+    inside = (t_held > edges[0]) & (t_held <= edges[-1])
+    follows = np.mean(y_held[inside]) / marks["vin"]
+    if not abs(follows - 1) <= FOLLOW_MAX:
+        raise NoValue(f"the held samples read {follows*100:.2f}% of the {marks['vin']*1e3:.0f} mV DC input "
+                      f"(limit {FOLLOW_MAX*100:.0f}% off): the loop is not working, so its current is no figure")
     return figures + [
         ("t_ready_us", (t_ready - marks["en_rise"]) * 1e6, ".3f"),
+        ("follow_pct", follows * 100, ".3f"),
         ("off_en_ua", off_en * 1e6, ".4f"),
         ("off_nodvdd_ua", off_dvdd * 1e6, ".4f"),
         ("off_ua", max(off_en, off_dvdd) * 1e6, ".4f"),

@@ -15,6 +15,8 @@ def main():
     parser.add_argument("folder", help="the run folder that holds tone.raw")
     parser.add_argument("png", help="the plot to write")
     parser.add_argument("--label", default="", help="run named in the plot's title")
+    parser.add_argument("--view", required=True, choices=["extracted", "schematic"],
+                        help="whether the run simulated the drawn sample-and-hold extracted or its schematic")
     args = parser.parse_args()
 
     # read the run and its window
@@ -44,7 +46,9 @@ def main():
     bottom.set_ylabel("dB of full scale")
     bottom.set_ylim(-140, 5)
     bottom.grid(True, lw=0.3)
-    fig.suptitle(f"selaaf tone bench, 10 kHz at full scale, schematic {args.label}".strip(), fontsize=9)
+    view = {"extracted": "sample-and-hold extracted, other blocks schematic",
+            "schematic": "every block schematic"}[args.view]
+    fig.suptitle(f"selaaf tone bench, 10 kHz at full scale, {view} {args.label}".strip(), fontsize=9)
     fig.tight_layout()
     fig.savefig(args.png)
     print(f"wrote {args.png}")

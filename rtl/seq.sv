@@ -1,18 +1,14 @@
-// seq -- wake-up sequencer of selaaf (core domain, DVDD, sg13g2 standard cells).
-// Holds the integrators in reset while EN is low or bias_ok is low, then for N_RST cycles
-// after both are up, waits M_SETTLE cycles for the loop to settle, then raises ready.
-// Any later drop of EN or bias_ok restarts it (DR-10). EN resets asynchronously and is
-// released through two flops; bias_ok is synchronised by two flops (it comes from the
-// analog domain through the bias block's down-shift).
-// M_SETTLE: the loop's NTF poles at 0.55 settle a step to 0.1% in about 15 samples after
-// release (design/coeffs.py); 16 cycles (6.25 us) cover it, and every window opens 40 us
-// after ready in any case (DR-4).
+// seq -- wake-up sequencer of selaaf
 `default_nettype none
 `timescale 1ns / 1ps
 
 module seq #(
-    parameter int N_RST    = 32,  // cycles of int_rst after bias_ok (architecture: 12.5 us)
-    parameter int M_SETTLE = 16   // cycles from release to ready
+    // 24 cycles (9.4 us): the integrators' output common mode is within 20 mV of its final
+    // value by then at typ, slow and fast; their SC CMFB settles from power-up far slower than the
+    // reset switches (60 ns) or vcm
+    parameter int N_RST    = 24,
+    // 16 cycles (6.25 us): NTF poles at 0.55 settle a step to 0.1% in about 15 samples
+    parameter int M_SETTLE = 16
 ) (
     input  logic clk,
     input  logic en,

@@ -1,8 +1,4 @@
-// seq_cosim -- bench wrapper that lets ngspice's d_cosim (Icarus) run rtl/seq.sv.
-// Not part of the product. When ngspice rejects a time step just after a clock edge it
-// hands the same edge to d_cosim again, and Icarus cannot step back, so the sequencer
-// would count that edge twice (seen in a bench run: count 5 -> 6 -> 7 at one time stamp).
-// This wrapper passes one rising edge of clk per 100 ns (the clock period is 390.6 ns).
+// seq_cosim -- d_cosim wrapper of seq
 `timescale 1ns / 1ps
 
 module seq_cosim (
@@ -15,12 +11,24 @@ module seq_cosim (
     reg clk_once = 1'b0;
     realtime last_rise = -1.0e9;
 
+    // ngspice hands d_cosim an edge again after a rejected time step, and Icarus cannot step
+    // back: pass one rising edge per 100 ns, well inside the 390.6 ns clock period.
     always @(clk) begin
         if (clk === 1'b1 && !clk_once && ($realtime - last_rise) > 100.0) begin
             clk_once = 1'b1;
             last_rise = $realtime;
         end else if (clk !== 1'b1) begin
             clk_once = 1'b0;
+        end
+    end
+
+    // report simulated time every 5 us, for the log of a long run
+    realtime next_report = 5000.0;
+    always @(posedge clk_once) begin
+        if ($realtime >= next_report) begin
+            $display("progress: %0.1f us simulated", $realtime / 1000.0);
+            $fflush;
+            next_report = next_report + 5000.0;
         end
     end
 
