@@ -1,28 +1,4 @@
-loop_sh -- loop gain of ota_sh in hold: differential and common-mode phase margin
-* What: .ac loop gain of the sample-and-hold's OTA while set A holds (flip-around with
-*   Cs = 1 pF per side as four 0.25 pF cap_cmim units through the hold switches, sizes as in
-*   cells/sah.spice;
-*   set B tracking, its open switches loading the input and output nodes).
-* Loads: Rfb1||Rfb2 = 100 kohm rppd per side from yt to vcm; Ro = 8 kohm rppd per side from
-*   yt to the pins; the ADC's 2 pF per side at the pins (connected: CLK low, the heavier case).
-* Differential loop: Middlebrook's double injection (a voltage run and a current run) at the
-*   ota_sh output pins, between the amplifier and yt; T = (Tv*Ti - 1)/(Tv + Ti + 2).
-* Common-mode loop: the CMFB is inside ota_sh (its sense caps sit on the output pins), so it
-*   is probed at its control node xota.cmfb, which only drives a gate: a current is
-*   injected there, and the node's admittance with every neighbour grounded (1 F to ground,
-*   second run) gives the return ratio T = Iinj/(Yself*Vcmfb) - 1.
-* CMFB phase during .ac: static p1 (switched caps on vcm and ibn, the sense caps alone on the
-*   outputs).  The p2 branch of the control loop is kept but not run: with the 1e9 ohm DC
-*   paths its operating point does not converge; an earlier run with 1e9 H paths and no
-*   bleed read p2 within 2 deg of p1 at typ and fast.
-* Operating point: bench-only DC paths (1e9 ohm from ideal sources) define the ota_sh inputs,
-*   which float in hold, and the CMFB node; they act below a few hundred Hz only.
-* Bias: the bias cell at the corner (its ota_sh output into ibn, printed as ibn_ua; the other
-*   two into diode loads); vcm from an ideal AVDD/2 source; en_hv high.
-* Figures: pm_deg (differential), cm_pm_deg (common mode), gbw_mhz
-*   (differential unity-loop-gain frequency, same phase as pm_deg).
-* Serves: rows pm_sh (loop_sh.pm_deg >= 60) and pm_sh_cm (loop_sh.cm_pm_deg >= 45).
-* Run time: a few seconds at one corner.
+loop_sh -- ota_sh loop gain in hold
 
 * ota_sh is not a listed cell once sah is drawn: its schematic comes from here
 .include cells/ota_sh.spice
@@ -143,11 +119,12 @@ Rgp gpdc vgp 1e9 noisy=0
 Rgn gndc vgn 1e9 noisy=0
 Ecm cmdc 0 vol='v(ibn)+0.5*(v(ytp)+v(ytn))-v(vcm)'
 Rcm cmdc xota.cmfb 1e9 noisy=0
-.nodeset v(ytp)={vdd/2} v(ytn)={vdd/2} v(xota.cmfb)=0.8 v(xota.md)={vdd-1}
-+ v(vgp)={vdd/2} v(vgn)={vdd/2} v(xota.x1p)={vdd-0.9} v(xota.x1n)={vdd-0.9} v(xota.tail)={vdd/2-0.8}
-* 1e13 ohm from every node to ground: with 1e15 the operating point failed at fs, AVDD 3.6 V,
-* -40 C, DVDD 1.32 V (make crossings); 1e12 and 1e13 read the same margins there within 0.01 deg
-.options rshunt=1e13
+* 1e12 ohm from every node to ground, and 300 Newton iterations for the operating point and for
+* each gmin step (ngspice's 100 and 50): with 1e13 ohm or fewer iterations gmin stepping fails
+* at some crossings (sf, AVDD 3.6 V, -40 C, DVDD 1.32 V), and with 1e15 ohm at fs there; 1e12
+* and 1e13 read the same margins within 0.01 deg. Nodesets on ota_sh's inputs and outputs held
+* its loop open while ngspice started, so gmin stepping failed too.
+.options rshunt=1e12 itl1=300 itl2=300
 
 * ---- CM probe at the CMFB control node; grounding caps for the admittance run
 Icm 0 xota.cmfb dc 0 ac 0
@@ -162,11 +139,28 @@ Cg8 xota.cbbn 0 1e-24
 
 .control
 set num_threads=1
+* no transient fallback: an operating point that ngspice cannot solve is an error
+optran 1 1 1 0 1u 0
 op
 let ibn_ua = 1e6*i(vib)
 print ibn_ua
 let vv = v(avdd)
 set vdd_v = "$&vv"
+* operating point: vcm at AVDD/2, the output common mode at vcm
+let vcm_v = v(vcm)
+let yt_cm_v = 0.5*(v(ytp)+v(ytn))
+echo "vcm_v = $&vcm_v"
+echo "yt_cm_v = $&yt_cm_v"
+let vcm_off = abs(vcm_v/(vv/2) - 1)
+let cm_off_mv = 1e3*abs(yt_cm_v - vcm_v)
+if vcm_off > 0.01
+  echo "Error: operating point off design: vcm $&vcm_v V, not AVDD/2 within 1%"
+  quit 1
+end
+if cm_off_mv > 50
+  echo "Error: operating point off design: ota_sh's output common mode $&yt_cm_v V, $&cm_off_mv mV off vcm"
+  quit 1
+end
 set pmw = 1000
 set cmw = 1000
 set gbww = 0

@@ -251,3 +251,27 @@ Each failure met while designing: symptom, cause, fix. Newest last.
   layout that does not match, so the build stopped before LVS could judge it.
 - Fix: the fault builds only the drawing (`make build/layout/sah.gds`); LVS then fails on the
   open, and sah.toml passes its faults check again (CI run of 3e26275).
+
+## A reset cut to the reset switches' own time would release the integrators off their common mode (wake-up, typ / slow / fast)
+- Symptom: a 26 us wake-up run with the integrators' nodes saved (by hand, 2026-12-23,
+  extracted sah) showed u1's and u2's output common mode 0.7 to 0.96 V under vcm when bias_ok
+  rose, and still 46 to 86 mV under it 6.3 to 7.5 us later.
+- Cause: ota_int's switched-capacitor CMFB refreshes at fs/2 through a 100 fF Cr against
+  about 1.2 pF at cmc, so from power-up it settles with a time constant of about 2.3 us; the
+  reset switches' own 60 ns and vcm (within 10 mV about 7 us after bias_ok) are faster.
+- Fix: int_rst's count N is set from the CMFB's settling, not the reset's: 24 cycles (9.4 us)
+  bring the common mode within 20 mV of its final value at every corner, against 32 before.
+  READY comes 3.1 us earlier.
+
+## Alias runs at fine step caps stopped by signoff's time-out (alias, by hand)
+- Symptom: five alias runs at 0.25 and 0.5 ns caps gave no value: 'ngspice had not finished
+  after 25 minutes'.
+- Cause: the alias bench's `minutes = 25` is sized for CI's 5 ns cap; a 0.5 ns cap takes
+  several times as long.
+- Fix: signoff/ladder.toml includes signoff/selaaf.toml with patience 12 for the ladders
+  (`make alias-ladder`, `make alias-bands`); the runs were started again there.
+
+## The 10 fs + 20 kHz tone at a 0.125 ns cap stopped at 2.25 us (alias, typ, by hand)
+- Symptom: 'Timestep too small; time = 2.24819e-06, timestep = 1.5625e-22: trouble with node
+  vdvdd#branch', on CLK's falling edge before EN, 18 184 time points into the run.
+- Cause: not found. The same deck at 0.25 and 0.5 ns passes that edge.
