@@ -93,8 +93,9 @@ alias-floor: rtl setup
 # halved (outside CI, one run a cap in parallel); it stands when the two finest caps agree
 # within 0.3 dB, and U is CI's 5 ns figure's distance from the finest.
 LADDER_CAPS ?= 5e-9,2e-9,1e-9,0.5e-9
+LADDER      := signoff/ladder.toml
 alias-ladder: rtl setup layout
-	signoff sim $(CONFIG) alias --corner $(CORNER) --at tcap=$(LADDER_CAPS) -j 4 --out build/ladder/alias-$(CORNER)
+	signoff sim $(LADDER) alias --corner $(CORNER) --at tcap=$(LADDER_CAPS) -j 4 --out build/ladder/alias-$(CORNER)
 	python3 design/ladder.py --tolerance 0.3 build/ladder/alias-$(CORNER)/spec/alias/*/ | tee build/ladder/alias-$(CORNER).md
 
 # R3-3: tones at the higher aliasing bands at typ, 2 fs - 20 kHz, 5 fs + 20 kHz and
@@ -108,7 +109,7 @@ BAND_CAPS_5  ?= 0.5e-9,0.25e-9
 BAND_CAPS_10 ?= 0.5e-9,0.25e-9,0.125e-9
 alias-bands: alias-band-2 alias-band-5 alias-band-10
 alias-band-%: rtl setup layout
-	signoff sim $(CONFIG) alias --corner typ --at fhi=$(BAND_HZ_$*) --at tcap=$(BAND_CAPS_$*) -j 3 --out build/ladder/band-$*
+	signoff sim $(LADDER) alias --corner typ --at fhi=$(BAND_HZ_$*) --at tcap=$(BAND_CAPS_$*) -j 3 --out build/ladder/band-$*
 	python3 design/ladder.py --tolerance 0.5 build/ladder/band-$*/spec/alias/*/ | tee build/ladder/band-$*.md
 
 # The wake-up row at both ends of the AVDD range.
