@@ -1,6 +1,4 @@
-# selaaf -- build, main job and sign-off targets. `make demo` is the main job, `make test` the
-# tests and the whole sign-off (what CI runs); a target per bench runs it at one corner
-# (CORNER=typ by default), on the extracted sample-and-hold (SCHEMATIC=1: on its schematic).
+# selaaf -- build, main job and sign-off
 SHELL    := /bin/bash
 CONFIG   := signoff/selaaf.toml
 CORNER   ?= typ

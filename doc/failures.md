@@ -275,3 +275,6 @@ Each failure met while designing: symptom, cause, fix. Newest last.
 - Symptom: 'Timestep too small; time = 2.24819e-06, timestep = 1.5625e-22: trouble with node
   vdvdd#branch', on CLK's falling edge before EN, 18 184 time points into the run.
 - Cause: not found. The same deck at 0.25 and 0.5 ns passes that edge.
+- Fix: none in the circuit. A second run at 0.125 ns (2026-12-23, fa53370's decks) stopped at
+  the same time and node, so the stop is repeatable. The band's finest rung runs at a 0.12 ns
+  cap instead, which passes that edge (README, Higher aliasing bands).
