@@ -94,7 +94,7 @@ LADDER_CAPS ?= 5e-9,2e-9,1e-9,0.5e-9
 LADDER      := signoff/ladder.toml
 alias-ladder: rtl setup layout
 	signoff sim $(LADDER) alias --corner $(CORNER) --at tcap=$(LADDER_CAPS) -j 4 --out build/ladder/alias-$(CORNER)
-	python3 design/ladder.py --tolerance 0.3 build/ladder/alias-$(CORNER)/spec/alias/*/ | tee build/ladder/alias-$(CORNER).md
+	set -o pipefail; python3 design/ladder.py --tolerance 0.3 build/ladder/alias-$(CORNER)/spec/alias/*/ | tee build/ladder/alias-$(CORNER).md
 
 # R3-3: tones at the higher aliasing bands at typ, 2 fs - 20 kHz, 5 fs + 20 kHz and
 # 10 fs + 20 kHz; each stands when its two finest caps agree within 0.5 dB (add a finer cap
@@ -102,13 +102,14 @@ alias-ladder: rtl setup layout
 BAND_HZ_2    := 5.1e6
 BAND_HZ_5    := 12.82e6
 BAND_HZ_10   := 25.62e6
-BAND_CAPS_2  ?= 1e-9,0.5e-9
-BAND_CAPS_5  ?= 0.5e-9,0.25e-9
-BAND_CAPS_10 ?= 0.5e-9,0.25e-9,0.125e-9
+# 0.125 ns stops the 10 fs + 20 kHz tone with 'timestep too small' at 2.25 us; 0.12 ns runs
+BAND_CAPS_2  ?= 1e-9,0.5e-9,0.25e-9,0.12e-9
+BAND_CAPS_5  ?= 0.5e-9,0.25e-9,0.12e-9
+BAND_CAPS_10 ?= 0.5e-9,0.25e-9,0.12e-9
 alias-bands: alias-band-2 alias-band-5 alias-band-10
 alias-band-%: rtl setup layout
 	signoff sim $(LADDER) alias --corner typ --at fhi=$(BAND_HZ_$*) --at tcap=$(BAND_CAPS_$*) -j 3 --out build/ladder/band-$*
-	python3 design/ladder.py --tolerance 0.5 build/ladder/band-$*/spec/alias/*/ | tee build/ladder/band-$*.md
+	set -o pipefail; python3 design/ladder.py --tolerance 0.5 build/ladder/band-$*/spec/alias/*/ | tee build/ladder/band-$*.md
 
 # The wake-up row at both ends of the AVDD range.
 wakeup-3v0: rtl setup

@@ -52,8 +52,9 @@ bcs, DVDD 1.32 V).
 
 The CI run is `.ci/run` in a clean clone with an empty HOME on 2026-12-23 at commit fa53370
 (the circuits, benches and scripts of this commit; the commit after it changes only README,
-doc/, the pending list's reasons, the plot of the held samples and the opening comments of the
-Makefile and three sign-off configurations). All whole-circuit figures
+doc/, the pending list's reasons, the plot of the held samples, the opening comments of the
+Makefile and three sign-off configurations, and the caps and exit status of the ladder targets,
+which CI does not run). All whole-circuit figures
 are **ext**, simulated with trap at reltol 1e-3 and a 5 ns step cap, with the tone and alias
 windows 40 µs after READY as the locked rows define them.
 
@@ -63,7 +64,7 @@ windows 40 µs after READY as the locked rows define them.
 | tone.thd_db (≤ −66 dB; stretch ≤ −74) | −106.5 | −95.7 | −110.3 | met, stretch met |
 | tone.sinad_db (no row) | 87.7 | 88.6 | 88.2 | |
 | tone kick area: linear part, odd (HD3) part (DR-1 budget 0.02 %, −82 dB) | −0.0097 %, −108.9 dB | −0.0122 %, −96.3 dB | −0.0078 %, −110.5 dB | met |
-| alias.rejection_db (≥ 66 dB, aim 80) | 82.44 | 82.91 | 82.31 | met, aim met; U in Alias rejection |
+| alias.rejection_db (≥ 66 dB, aim 80) | 82.44 | 82.91 | 82.31 | met, aim met; U 0.58 / 0.52 / 0.64 dB (CI reads low; Alias rejection) |
 | dcgain.gain_db, 5 mismatch samples (±0.2 dB) | −0.0054 … +0.0014 | −0.0010 … +0.0057 | −0.0102 … −0.0034 | met, all 15 runs |
 | wakeup.t_us at AVDD 3.0 / 3.6 V (≤ 100 µs) | 19.5 / 19.1 | 21.4 / 20.6 | 18.3 / 17.9 | met, all six runs |
 | ready_after_en at AVDD 3.0 / 3.6 V (≤ 25 µs, the project's row) | 19.1 / 18.7 | 19.9 / 19.1 | 18.7 / 18.3 | met |
@@ -158,7 +159,24 @@ step cap halved from 5 ns to 2, 1 and 0.5 ns, one run a cap. The ladder stands w
 finest rungs agree within 0.3 dB, and U is CI's 5 ns figure's distance from the finest rung
 (design/ladder.py).
 
-@LADDER@
+The ladders ran by hand on 2026-12-23 and 2026-12-24 on this commit's decks (ext, trap,
+reltol 1e-3, one run a core, `signoff sim signoff/ladder.toml alias --corner C --at tcap=X`).
+The 5 ns rung is the CI run's alias figure.
+
+| cap (ns) | typ (dB) | slow (dB) | fast (dB) | CPU at typ (s) |
+|---|---|---|---|---|
+| 5 (CI) | 82.44 | 82.91 | 82.31 | 1 010 |
+| 2 | 82.90 | 83.31 | 82.86 | 1 143 |
+| 1 | 82.94 | 83.42 | 82.94 | 1 497 |
+| 0.5 | 83.02 | 83.43 | 82.95 | 2 222 |
+| last step (≤ 0.3 dB) | 0.07 | 0.01 | 0.01 | |
+| **U**, CI's figure's distance from the finest rung (CI reads low) | **0.58** | **0.52** | **0.64** | |
+
+Every ladder converges, and CI's 5 ns figure reads 0.52–0.64 dB under the converged one at each
+corner. The converged alias rejection is 83.02 / 83.43 / 82.95 dB, still 0.8–1.3 dB under the
+ideal loop equations' 84.2 dB, so the transistors, and not the integration, hold the
+difference. The fit residual stays at 3.8–4.2 µV at typ, 2.0–2.2 µV at slow and 7.5–7.9 µV
+at fast on every rung, so it does not come from the integration.
 
 ### Higher aliasing bands
 
@@ -168,7 +186,33 @@ transistor runs beyond 2.54 MHz. `make alias-bands` runs the alias bench at typ 
 a 1 ns cap (0.5 ns for k ≥ 5) and halving it until two runs agree within 0.5 dB. A 5 ns cap
 misreads these bands by over 20 dB (DR-32).
 
-@BANDS@
+The bands ran by hand on 2026-12-23 and 2026-12-24 on this commit's decks (ext, trap, reltol
+1e-3, typ, one run a core, `signoff sim signoff/ladder.toml alias --corner typ --at fhi=F --at
+tcap=X`). The 5 ns rung is CI's cap, run for comparison. The 0.125 ns rung of the
+10·fs + 20 kHz tone stopped at 2.25 µs with 'timestep too small', as it had before
+(doc/failures.md), so that band's finest rung is 0.12 ns.
+
+| cap (ns) | 2·fs − 20 kHz (dB) | 5·fs + 20 kHz (dB) | 10·fs + 20 kHz (dB) |
+|---|---|---|---|
+| 5 | 73.77 | 72.74 | 50.13 |
+| 1 | 94.84 | | |
+| 0.5 | 95.83 | 102.18 | 93.83 |
+| 0.25 | 95.24 | 104.89 | 116.12 |
+| 0.12 | 95.23 | 104.24 | 122.83 |
+| last step (≤ 0.5 dB) | 0.01 | 0.65 | 6.72 |
+| fit residual on the finest rung (µV) | 2.67 | 1.41 | 0.58 |
+| ideal loop equations (design/coeffs.py, RC scale 1, no hold delay) | 96.32 | 112.33 | 124.36 |
+| CPU of the finest rung (s) | 6 208 | 6 234 | 6 834 |
+
+The 2·fs − 20 kHz band converges at 95.23 dB (0.25 and 0.12 ns agree within 0.01 dB), 1.1 dB
+under the ideal loop. The 5·fs + 20 kHz band does not yet meet the 0.5 dB rule: its last two
+rungs differ by 0.65 dB, and its alias (1.53 µV at 0.12 ns) is about as large as the fit's residual
+(1.41 µV), so the fit may limit how well it can be read as much as the step cap does. Its best figure is
+104.24 dB, 8 dB under the ideal loop. The 10·fs + 20 kHz band has not converged: the rung at
+0.12 ns still moved 6.7 dB, to 122.83 dB, with an alias of 0.18 µV against a residual of
+0.58 µV. A finer rung would take about 4 hours of one core and did not run (pending alias-bands). A
+5 ns cap misreads every band by 21 to 73 dB, as DR-32 found. These runs are the transistor
+points that the model's response will be checked against.
 
 ## Wake-up and run lengths
 
@@ -204,8 +248,8 @@ point, because a switched-capacitor CMFB has no DC path in .noise. The hold's ow
 oversampling ratio. The source's 1 kΩ a side is printed apart and not counted.
 
 The deck prints vcm and each OTA's output common mode, and noise.py refuses a run whose vcm is
-more than 1% off AVDD/2 or whose common modes are more than 50 mV off vcm. Runs that fell back on
-a transient operating point are refused too (no fallback is allowed). The parts of the extracted
+more than 1% off AVDD/2 or whose common modes are more than 50 mV off vcm. The deck turns ngspice's
+transient fallback off, and noise.py refuses a run whose log shows one. The parts of the extracted
 sah are found by their nets in signoff's netlist, and a part that must be non-zero and reads zero
 is refused.
 

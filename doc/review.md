@@ -37,11 +37,11 @@ pending list (signoff/pending) where it is a row, cell or fault.
 | DR-25 | the drawn sah couples u2 into the held yt; sah_edges read it as kick area | sah_edges takes the kick over steady holds only and prints the feedthrough (feed_frac, feed_db) | open: −62.7 / −64.1 / −61.3 dB extracted (CI run of fa53370, typ / slow / fast); layout shielding not done (pending sah-u2-feedthrough) |
 | DR-26 | AVDD-good trips above the minimum AVDD when slow and hot | not yet: the detector is redesigned with a drift-free reference, its mismatch runs, ss hot in the crossings and a wake-up there in the next piece of work | open (pending avdd-good); the trips by hand at the corners: 2.688 / 2.736 / 2.690 V rising, 2.567 / 2.640 / 2.539 V falling (README, Results) |
 | DR-27 | alias and THD taken outside the locked rows' window | measure.py's SETTLE_S = 40 µs for tone and alias; run lengths from the READY bound (tone 168.3 µs, alias 118.3 µs); test_tone_window_opens_40us_after_ready and test_alias_window_opens_40us_after_ready plant a figure that a window at READY + 0 or + 15 µs would read, and the slips 'tone window at READY', 'alias window at READY', 'alias window 15 us after READY' and 'tone and alias windows 15 us after READY' fail them (tests/test_slips.py) | built; CI run of fa53370: alias 82.44 / 82.91 / 82.31 dB, THD −106.5 / −95.7 / −110.3 dB |
-| DR-28 | the alias figure's numerical error is not bounded | the step-cap ladder at each corner (`make alias-ladder`, design/ladder.py, R3-2); the claim that the tone-off floor bounds the figure is dropped from README and signoff/selaaf.toml | U at each corner in README (Alias rejection); the model's agreement with U beside it: not yet (no model) |
+| DR-28 | the alias figure's numerical error is not bounded | the step-cap ladder at each corner (`make alias-ladder`, design/ladder.py, R3-2); the claim that the tone-off floor bounds the figure is dropped from README and signoff/selaaf.toml | U = 0.58 / 0.52 / 0.64 dB at typ / slow / fast (README, Numerical uncertainty); the model's agreement with U beside it: not yet (no model) |
 | DR-29 | noise at a wrong operating point; its parts lost on the extracted core | noise.sp prints vcm_v, u1_cm_v, u2_cm_v, yt_cm_v with the transient fallback off; noise.py refuses vcm more than 1 % off AVDD/2, a common mode more than 50 mV off vcm, and a part that must be non-zero reading zero; the device map read by nets from signoff's netlist and tested on one (tests/test_noise.py); loop_sh checks its operating point the same way; the stand-ins stated in noise.sp and README | CI run of fa53370: vcm 1.6491 / 1.4974 / 1.8006 V, ota_sh 6.86 / 5.97 / 7.66 µV, ADC kT/C 7.90 / 6.96 / 8.64 µV, total 23.33 / 20.87 / 24.93 µV; loop_sh 101.1 / 102.1 / 100.0° |
 | DR-30 | the tests miss slips that change real figures | planted cases for each of the review's slips in tests/test_measure.py and tests/test_slips.py: a READY drop and a second rise, harmonics above H3, a wake-up drift just over and just under its limit, a non-finite figure, a pins tone 2 dB low, the supply's active window at READY, a 64-sample alias fit; the supply bench refuses a loop that does not follow its DC input | built: 54 slips caught; two listed misses (the last READY rise taken for the first, falls looked for after the last rise) pass because a second rise is refused on its own, so they change no figure |
 | DR-31 | the wire loads assume a macro smaller than the drawn core | not yet: the floorplan and the wire loads from its routes come in the next piece of work | open (pending floorplan) |
-| DR-32 | a 5 ns cap misreads the alias of the higher bands | `make alias-bands` (outside CI): the alias bench at typ with its tone at 2·fs − 20 kHz, 5·fs + 20 kHz and 10·fs + 20 kHz, the cap halved until two runs agree within 0.5 dB (R3-3) | by hand, README (Alias rejection, Higher aliasing bands); @BANDSTATE@ |
+| DR-32 | a 5 ns cap misreads the alias of the higher bands | `make alias-bands` (outside CI): the alias bench at typ with its tone at 2·fs − 20 kHz, 5·fs + 20 kHz and 10·fs + 20 kHz, the cap halved until two runs agree within 0.5 dB (R3-3) | by hand, README (Alias rejection, Higher aliasing bands); 2·fs − 20 kHz converged at 95.23 dB (0.25 and 0.12 ns); 5·fs + 20 kHz 104.24 dB at 0.12 ns, last step 0.65 dB, not yet within 0.5 dB; 10·fs + 20 kHz 122.83 dB at 0.12 ns, last step 6.7 dB, not converged (pending alias-bands) |
 R2-n: case n of the second review of the plan (cases found by reading the plan and the
 specification). Case 1 held for the plan: the plan's 100 µs wake-up run could not print more than
 99 µs, and took a still-moving last sample as final.
@@ -51,7 +51,7 @@ R3-n: finding n of the review of the plan's Revision 3.
 | id | finding (short) | test or run that covers it | state |
 |---|---|---|---|
 | R3-1 | the longer windows cost CI time, and every run hangs on a READY margin | the project's row ready_after_en (wakeup.t_ready_us ≤ 25 µs at AVDD 3.0 and 3.6 V); every whole-circuit run's length from benches/frame.inc's ready_max; int_rst's count 24 from the measured CMFB settling (doc/failures.md) | CI run of fa53370: READY 18.3–19.9 µs after EN; 52.6 min wall, 372.5 core-minutes (pending ci-budget) |
-| R3-2 | the 4 dB agreement is judged on a figure with no bound on its error | `make alias-ladder CORNER=C` (5, 2, 1, 0.5 ns caps, signoff/ladder.toml), design/ladder.py (U = CI's distance from the finest rung, accepted within 0.3 dB; tests/test_ladder.py) | @LADDERSTATE@ |
+| R3-2 | the 4 dB agreement is judged on a figure with no bound on its error | `make alias-ladder CORNER=C` (5, 2, 1, 0.5 ns caps, signoff/ladder.toml), design/ladder.py (U = CI's distance from the finest rung, accepted within 0.3 dB; tests/test_ladder.py) | by hand on fa53370's decks: converged at every corner (last steps 0.07 / 0.01 / 0.01 dB), U = 0.58 / 0.52 / 0.64 dB (CI reads low; README, Numerical uncertainty); U beside the model's agreement: not yet (no model) |
 | R3-3 | a cap of a tenth of the tone's period allows caps that misread DR-32's bands | the bands' ladders start at 1 ns (0.5 ns for k ≥ 5) and halve until two runs agree within 0.5 dB (Makefile, alias-band-k) | as DR-32 |
 | R3-4 | a brown-out is decided by the falling trip, and the function row cannot see clipping | not yet: the lowest working AVDD, the falling trip at −3σ above it and a brown-out run come with DR-26 | open (pending avdd-good) |
 | R3-5 | the third-order variant waits on a speed-up the plan cannot reach | not yet: the variant's own configuration is the third-order variant's plan | not built (pending third-order) |
