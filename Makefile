@@ -12,7 +12,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 WHOLE    := tone alias dcgain wakeup supply
 BLOCKS   := loop_int1 loop_int2 loop_sh startup noise ota_int_ol ota_sh_ol sah_edges lvlshift clkgen bias
-.PHONY: all setup demo rtl layout coeffs test signoff signoff-sah crossings crossings-tone pending $(WHOLE) $(BLOCKS) alias-floor alias-ladder alias-bands wakeup-3v0 wakeup-3v6 lvlshift-dr9 clean
+.PHONY: all setup demo rtl layout coeffs test signoff signoff-sah crossings crossings-tone pending $(WHOLE) $(BLOCKS) alias-floor alias-ladder alias-bands wakeup-3v0 wakeup-3v6 lowest-avdd wakeup-ss-hot brownout lvlshift-dr9 clean
 
 all: rtl layout coeffs
 
@@ -116,6 +116,29 @@ wakeup-3v0: rtl setup
 	$(call SIM,wakeup,--at vdd=3.0)
 wakeup-3v6: rtl setup
 	$(call SIM,wakeup,--at vdd=3.6)
+
+# DR-26, R3-4: the loop's lowest working AVDD at ss cold, ss hot with bcs passives and ff hot,
+# with bias_ok forced past the AVDD-good detector (signoff/avdd.toml), by hand and outside CI:
+# the tone in 25 mV steps below 3.0 V, then alias and dcgain at LOW_CHECK_V. A run that gives
+# no value counts as not working; the table goes to build/lowavdd/lowest.md.
+AVDD_CONFIG := signoff/avdd.toml
+LOW_CORNERS := slow,ss_hot_bcs,fast
+LOW_VDD     ?= 2.975,2.95,2.925,2.9,2.875,2.85,2.825,2.8,2.775,2.75,2.725,2.7,2.675,2.65,2.625,2.6,2.575,2.55,2.525,2.5
+LOW_CHECK_V ?= 2.6
+lowest-avdd: rtl setup layout
+	signoff sim $(AVDD_CONFIG) tone_low --corner $(LOW_CORNERS) --at vdd=$(LOW_VDD) -j $(JOBS) --out build/lowavdd/tone
+	signoff sim $(AVDD_CONFIG) alias_low dcgain_low --corner $(LOW_CORNERS) --at vdd=$(LOW_CHECK_V) -j $(JOBS) --out build/lowavdd/check
+	set -o pipefail; python3 design/lowest.py build/lowavdd/tone/spec/tone_low/*/ build/lowavdd/check/spec/*/*/ | tee build/lowavdd/lowest.md
+
+# DR-26: the wake-up at AVDD 3.0 V with ss transistors, bcs passives, 85 C.
+wakeup-ss-hot: rtl setup layout
+	signoff sim $(AVDD_CONFIG) wakeup --corner ss_hot_bcs --at vdd=3.0 --out build/avdd/wakeup
+
+# R3-4: AVDD from 3.0 V to 20 mV under the AVDD-good falling trip and back (BROWN_VBO, from the
+# bias_trip bench at typ): READY falls and the sequence restarts.
+BROWN_VBO   ?= 2.78
+brownout: rtl setup layout
+	signoff sim $(AVDD_CONFIG) brownout --corner typ --at vdd=3.0 --at vbo=$(BROWN_VBO) --out build/avdd/brownout
 
 # DR-9: the level shifters at AVDD 3.6 V with DVDD 1.08 V, -40 C, slow.
 lvlshift-dr9:

@@ -23,7 +23,6 @@ Vcmp cmp 0 {vdd/2}
 Vhin srcn hin sin(0 {-ahi} {fhi} 0 0 0)
 Vrefn hin cmn sin(0 {-aref} 1e3 0 0 {-360*1e3*tzero})
 Vcmn cmn 0 {vdd/2}
-.include benches/frame.inc
 
 .control
 set filetype=binary

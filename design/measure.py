@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 USAGE = """usage: python3 design/measure.py BENCH [FOLDER]
-  BENCH is tone, alias, alias_floor, dcgain, wakeup or supply; FOLDER holds what the deck wrote
+  BENCH is tone, alias, alias_floor, dcgain, wakeup, supply or brownout; FOLDER holds what the deck wrote
   (default: $SIGNOFF_DIR). Prints each figure once as 'name = value', or nothing and exits 1."""
 
 FS_HZ = 2.56e6
@@ -404,8 +404,53 @@ def supply(folder):
     ]
 
 
+def brownout(folder):
+    """AVDD sags under the AVDD-good falling trip and returns: bias_ok and READY fall, int_rst
+    rises again, READY returns after the full count, and the held samples come back to their
+    value before the sag within 0.1%."""
+    wave = read_raw(os.path.join(folder, "brownout.raw"))
+    figures = run_time(folder, "brownout", wave)
+    t = wave["time"]
+    marks = side_values(folder, "brownout.times")
+    level = half_dvdd(wave)
+    avdd = signal(wave, "v(avdd)")
+    ready = signal(wave, "v(ready)")
+    ok = signal(wave, "v(seq_bias_ok)")
+    rst = signal(wave, "v(seq_int_rst)")
+
+    def after(times, t0, what):
+        later = times[times > t0]
+        if later.size == 0:
+            raise NoValue(f"{what} after {t0*1e6:.2f} us never happened")
+        return later[0]
+
+    ready_up = rising_crossings(t, ready, level)
+    if ready_up.size == 0 or ready_up[0] > marks["t_sag"]:
+        raise NoValue("READY did not rise before the sag")
+    ok_down = after(rising_crossings(t, -ok, -level), marks["t_sag"], "bias_ok falling")
+    ready_down = after(rising_crossings(t, -ready, -level), marks["t_sag"], "READY falling")
+    rst_up = after(rising_crossings(t, rst, level), marks["t_sag"], "int_rst rising")
+    ok_up = after(rising_crossings(t, ok, level), ok_down, "bias_ok rising")
+    ready_again = after(ready_up, ready_down, "READY rising again")
+    if ready_down < ok_down:
+        raise NoValue("READY fell before bias_ok did")
+    t_n, y_n = held(wave)
+    _, before = window(t_n, y_n, marks["t_sag"] - 13 * TS_S, 13, "held samples before the sag")
+    _, end = window(t_n, y_n, t[-1] - 14 * TS_S, 13, "held samples at the run's end")
+    recovered = abs(np.mean(end) - np.mean(before)) / abs(np.mean(before))
+    return figures + [
+        ("trip_dn_v", float(np.interp(ok_down, t, avdd)), ".4f"),
+        ("trip_up_v", float(np.interp(ok_up, t, avdd)), ".4f"),
+        ("avdd_min_v", float(np.min(avdd[t > marks["t_sag"]])), ".4f"),
+        ("ready_fall_us", (ready_down - ok_down) * 1e6, ".3f"),
+        ("restart_us", (rst_up - ok_down) * 1e6, ".3f"),
+        ("ready_again_us", (ready_again - ok_up) * 1e6, ".3f"),
+        ("recovered_pct", recovered * 100, ".4f"),
+    ]
+
+
 BENCHES = {"tone": tone, "alias": alias, "alias_floor": alias_floor, "dcgain": dcgain,
-           "wakeup": wakeup, "supply": supply}
+           "wakeup": wakeup, "supply": supply, "brownout": brownout}
 
 
 def main(argv):

@@ -944,6 +944,80 @@ def test_alias_floor_reads_without_the_tone(tmp_path):
     assert passes(run("alias_floor", tmp_path))["rejection_db"] == pytest.approx(110, abs=0.1)
 
 
+# ---- brownout ---------------------------------------------------------------------------
+
+BROWN_SAG = 40e-6
+BROWN_END = BROWN_SAG + 25e-6 + READY_MAX + 25e-6
+BROWN_IN = 0.6
+
+
+def brownout_run(folder, ready_falls=True, restarts=True, ready_first=False, recovered=1.0):
+    """AVDD 3.0 V, down from 40 us to 2.78 V at 50 us, back up from 55 to 65 us. bias_ok falls
+    at 2.80 V on the way down and rises at 2.88 V on the way back; int_rst rises 0.8 us after
+    bias_ok falls (held until 16 us after bias_ok returns), READY falls with it (or 0.2 us before
+    bias_ok with ready_first) and rises 16 us after int_rst falls. Held samples: BROWN_IN, then
+    BROWN_IN * recovered from READY's return."""
+    t_ok_down = BROWN_SAG + 10e-6 * (3.0 - 2.80) / (3.0 - 2.78)
+    t_ok_up = BROWN_SAG + 15e-6 + 10e-6 * (2.88 - 2.78) / (3.0 - 2.78)
+    t_rst_up = t_ok_down + 0.8e-6
+    t_rst_down = t_ok_up + 9.4e-6
+    t_ready_down = (t_ok_down - 0.2e-6) if ready_first else t_rst_up
+    t_ready_up = t_rst_down + 6.25e-6
+
+    def ready_of_t(t):
+        on = t > T_READY
+        if ready_falls:
+            on &= (t < t_ready_down) | (t > t_ready_up)
+        return np.where(on, DVDD, 0.0)
+
+    def held_of_t(t):
+        return BROWN_IN * np.where(t + 2 * TS > t_ready_up, recovered, 1.0)
+    marks = [t_ok_down, t_ok_up, t_rst_up, t_rst_down, t_ready_down, t_ready_up]
+    marks += [m + d for m in marks for d in (-1e-13, 1e-13)]
+    vectors = clock_run(BROWN_END, held_of_t, ready_of_t=ready_of_t, grid_s=100e-9, marks_s=marks)
+    t = vectors["time"]
+    avdd = np.interp(t, [0, 2e-6, BROWN_SAG, BROWN_SAG + 10e-6, BROWN_SAG + 15e-6, BROWN_SAG + 25e-6, 1],
+                     [0, 3.0, 3.0, 2.78, 2.78, 3.0, 3.0])
+    ok = np.where((t > T_EN + 2e-6) & ((t < t_ok_down) | (t > t_ok_up)), DVDD, 0.0)
+    rst = np.where((t < T_READY - 6.25e-6) | (restarts & (t > t_rst_up) & (t < t_rst_down)), DVDD, 0.0)
+    vectors.update({"v(avdd)": avdd, "v(seq_bias_ok)": ok, "v(seq_int_rst)": rst})
+    write_raw(folder / "brownout.raw", vectors)
+    (folder / "brownout.times").write_text(f"t_sag = {BROWN_SAG}\nt_back = {BROWN_SAG + 25e-6}\n")
+    write_cpu(folder, "brownout", BROWN_END * 1e6)
+
+
+def test_brownout_planted(tmp_path):
+    brownout_run(tmp_path)
+    got = passes(run("brownout", tmp_path))
+    assert got["trip_dn_v"] == pytest.approx(2.80, abs=1e-3)
+    assert got["trip_up_v"] == pytest.approx(2.88, abs=1e-3)
+    assert got["avdd_min_v"] == pytest.approx(2.78, abs=1e-4)
+    assert got["ready_fall_us"] == pytest.approx(0.8, abs=1e-3)
+    assert got["restart_us"] == pytest.approx(0.8, abs=1e-3)
+    assert got["ready_again_us"] == pytest.approx(9.4 + 6.25, abs=1e-3)
+    assert got["recovered_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_brownout_recovery_off_reads_its_error(tmp_path):
+    brownout_run(tmp_path, recovered=1.002)
+    assert passes(run("brownout", tmp_path))["recovered_pct"] == pytest.approx(0.2, abs=1e-6)
+
+
+def test_brownout_ready_staying_high_gives_no_value(tmp_path):
+    brownout_run(tmp_path, ready_falls=False)
+    refuses(run("brownout", tmp_path), "READY falling")
+
+
+def test_brownout_no_restart_gives_no_value(tmp_path):
+    brownout_run(tmp_path, restarts=False)
+    refuses(run("brownout", tmp_path), "int_rst rising")
+
+
+def test_brownout_ready_before_bias_ok_gives_no_value(tmp_path):
+    brownout_run(tmp_path, ready_first=True)
+    refuses(run("brownout", tmp_path), "before bias_ok")
+
+
 # ---- missing, truncated and garbled inputs, for each bench -------------------------------
 
 def clean_folder(folder, bench):
@@ -958,11 +1032,13 @@ def clean_folder(folder, bench):
         wake_run(folder, planted_wakeup(40e-6))
     elif bench == "supply":
         supply_run(folder, 0.1e-6, 0.2e-6)
+    elif bench == "brownout":
+        brownout_run(folder)
 
 
 STEM = {"alias_floor": "alias"}
 SIDES = {"tone": [], "alias": ["alias.side"], "alias_floor": ["alias.side"], "dcgain": ["dcgain.tstep"],
-         "wakeup": [], "supply": ["supply.times"]}
+         "wakeup": [], "supply": ["supply.times"], "brownout": ["brownout.times"]}
 DAMAGES = [(bench, kind, name)
            for bench in measure.BENCHES
            for name in [f"{STEM.get(bench, bench)}.raw", f"{STEM.get(bench, bench)}.cpu"] + SIDES[bench]

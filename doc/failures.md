@@ -278,3 +278,12 @@ Each failure met while designing: symptom, cause, fix. Newest last.
 - Fix: none in the circuit. A second run at 0.125 ns (2026-12-23, fa53370's decks) stopped at
   the same time and node, so the stop is repeatable. The band's finest rung runs at a 0.12 ns
   cap instead, which passes that edge (README, Higher aliasing bands).
+
+## The 0.06 ns band rungs could not finish in a session (alias, typ, by hand, 2026-12-24)
+- Symptom: the 5 fs + 20 kHz and 10 fs + 20 kHz tones at a 0.06 ns cap had simulated 15.3 us
+  of their 118 us after 41 minutes, one core each, on a machine loaded with five other jobs.
+- Cause: the cap sets the time step over the whole run; at that rate a rung takes about 5
+  hours of one core, and about 3.5 hours on an idle machine (twice the 0.12 ns rung's 6 200 s),
+  longer than signoff's 300-minute time-out allows with margin and than the session.
+- Fix: none yet. Both runs were stopped so that the AVDD-good and floorplan work could run;
+  the bands stay pending (alias-bands) with their 0.12 ns figures.
