@@ -52,32 +52,32 @@ XLp2b vmid p2 vmid 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=4
 XLp2c vmid p2b vmid nwell sg13_hv_pmos w=1.2u l=0.4u ng=1 m=8
 XLp2d vmid p2b vmid nwell sg13_hv_pmos w=1u l=0.4u ng=1 m=4
 
-* top-level wires: 20 fF per S/H net, 30 fF per CMFB net
-Cw1 trkA 0 20f
-Cw2 trkAb 0 20f
-Cw3 trkA_e 0 20f
-Cw4 trkA_eb 0 20f
-Cw5 hldA 0 20f
-Cw6 hldAb 0 20f
-Cw7 hldA_l 0 20f
-Cw8 hldA_lb 0 20f
-Cw9 trkB 0 20f
-Cw10 trkBb 0 20f
-Cw11 trkB_e 0 20f
-Cw12 trkB_eb 0 20f
-Cw13 hldB 0 20f
-Cw14 hldBb 0 20f
-Cw15 hldB_l 0 20f
-Cw16 hldB_lb 0 20f
-Cw17 p1 0 30f
-Cw18 p1b 0 30f
-Cw19 p2 0 30f
-Cw20 p2b 0 30f
+* top-level wires from the floorplan (design/floorplan.py)
+Cw1 trkA 0 8.2f
+Cw2 trkAb 0 14.0f
+Cw3 trkA_e 0 15.6f
+Cw4 trkA_eb 0 6.5f
+Cw5 hldA 0 10.8f
+Cw6 hldAb 0 15.4f
+Cw7 hldA_l 0 15.3f
+Cw8 hldA_lb 0 7.8f
+Cw9 trkB 0 14.0f
+Cw10 trkBb 0 6.8f
+Cw11 trkB_e 0 9.2f
+Cw12 trkB_eb 0 15.1f
+Cw13 hldB 0 10.2f
+Cw14 hldBb 0 6.9f
+Cw15 hldB_l 0 9.9f
+Cw16 hldB_lb 0 15.4f
+Cw17 p1 0 86.6f
+Cw18 p1b 0 84.8f
+Cw19 p2 0 84.1f
+Cw20 p2b 0 86.0f
 
 * en_hv and reset lines: gates and wire
-Cen en_hv 0 80f
-Crst rst_hv 0 20f
-Crstb rst_hvb 0 25f
+Cen en_hv 0 134.0f
+Crst rst_hv 0 68.1f
+Crstb rst_hvb 0 73.3f
 
 * DVDD absent: a second instance with DVDD and all inputs at VSS
 VAN AVDDN 0 PWL(0 0 0.1u {vdd})
@@ -205,6 +205,9 @@ foreach nd trkA trkAb trkA_e trkA_eb hldA hldAb hldA_l hldA_lb trkB trkBb trkB_e
   meas tran t90 when v($nd)=$&ahi fall=last from=$&tb to=$&t50
   meas tran t10 when v($nd)=$&alo fall=1 td=$&t50
   let ef = t10 - t90
+  let er_ns = 1e9*er
+  let ef_ns = 1e9*ef
+  echo "  $nd: rise $&er_ns ns, fall $&ef_ns ns"
   let e1 = 1e9*mn(er, ef)
   let e2 = 1e9*mx(er, ef)
   if e1 lt edge_sh_min_ns

@@ -38,27 +38,27 @@ Xdut AVDD 0 inp inn ytp ytn outp outn vcm ibn p1 p1b p2 p2b
 + trkA trkAb trkA_e trkA_eb hldA hldAb hldA_l hldA_lb
 + trkB trkBb trkB_e trkB_eb hldB hldBb hldB_l hldB_lb en_hv sah
 
-* top-level wires: 20 fF per S/H net, 30 fF per CMFB net
-Cw1 trkA 0 20f
-Cw2 trkAb 0 20f
-Cw3 trkA_e 0 20f
-Cw4 trkA_eb 0 20f
-Cw5 hldA 0 20f
-Cw6 hldAb 0 20f
-Cw7 hldA_l 0 20f
-Cw8 hldA_lb 0 20f
-Cw9 trkB 0 20f
-Cw10 trkBb 0 20f
-Cw11 trkB_e 0 20f
-Cw12 trkB_eb 0 20f
-Cw13 hldB 0 20f
-Cw14 hldBb 0 20f
-Cw15 hldB_l 0 20f
-Cw16 hldB_lb 0 20f
-Cw17 p1 0 30f
-Cw18 p1b 0 30f
-Cw19 p2 0 30f
-Cw20 p2b 0 30f
+* top-level wires from the floorplan (design/floorplan.py)
+Cw1 trkA 0 8.2f
+Cw2 trkAb 0 14.0f
+Cw3 trkA_e 0 15.6f
+Cw4 trkA_eb 0 6.5f
+Cw5 hldA 0 10.8f
+Cw6 hldAb 0 15.4f
+Cw7 hldA_l 0 15.3f
+Cw8 hldA_lb 0 7.8f
+Cw9 trkB 0 14.0f
+Cw10 trkBb 0 6.8f
+Cw11 trkB_e 0 9.2f
+Cw12 trkB_eb 0 15.1f
+Cw13 hldB 0 10.2f
+Cw14 hldBb 0 6.9f
+Cw15 hldB_l 0 9.9f
+Cw16 hldB_lb 0 15.4f
+Cw17 p1 0 86.6f
+Cw18 p1b 0 84.8f
+Cw19 p2 0 84.1f
+Cw20 p2b 0 86.0f
 
 * CMFB switch gates of the two ota_int, channels at vcm
 XLp1a vcm p1 vcm 0 sg13_hv_nmos w=0.6u l=0.45u ng=1 m=8
@@ -67,9 +67,9 @@ XLp2a vcm p2 vcm 0 sg13_hv_nmos w=0.6u l=0.45u ng=1 m=8
 XLp2c vcm p2b vcm nwell sg13_hv_pmos w=1.2u l=0.4u ng=1 m=8
 
 * en_hv and reset lines: the other blocks' gates and wire
-Cen en_hv 0 60f
-Crst rst_hv 0 20f
-Crstb rst_hvb 0 25f
+Cen en_hv 0 114.0f
+Crst rst_hv 0 68.1f
+Crstb rst_hvb 0 73.3f
 
 * loads: Rfb1||Rfb2 = 100 kohm per side to vcm (rppd)
 XRfbp ytp vcm 0 rppd w=0.5u l=196.8u b=0

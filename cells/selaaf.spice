@@ -22,42 +22,46 @@ Xsah AVDD VSS u2p u2n ytp ytn OUTP OUTN vcm ibn_sh p1 p1b p2 p2b
 Xdrv_rst int_rst seq_int_rst DVDD VSS sg13g2_buf_1
 Xdrv_rdy READY seq_ready DVDD VSS sg13g2_buf_2
 
-* wire loads between blocks (estimated for a ~250 um x 200 um floorplan, 0.1 fF/um)
-Cw_u1p u1p VSS 15f
-Cw_u1n u1n VSS 15f
-Cw_u2p u2p VSS 15f
-Cw_u2n u2n VSS 15f
-Cw_ytp ytp VSS 30f
-Cw_ytn ytn VSS 30f
-Cw_vcm vcm VSS 40f
-Cw_ibn_i1 ibn_i1 VSS 15f
-Cw_ibn_i2 ibn_i2 VSS 15f
-Cw_ibn_sh ibn_sh VSS 15f
-Cw_p1 p1 VSS 30f
-Cw_p1b p1b VSS 30f
-Cw_p2 p2 VSS 30f
-Cw_p2b p2b VSS 30f
-Cw_en_hv en_hv VSS 30f
-Cw_rst_hv rst_hv VSS 20f
-Cw_rst_hvb rst_hvb VSS 20f
-Cw_int_rst int_rst VSS 10f
-Cw_bias_ok seq_bias_ok VSS 10f
+* wire loads from the floorplan (design/floorplan.py, doc/floorplan.md)
+Cw_u1p u1p VSS 1.1f
+Cw_u1n u1n VSS 1.1f
+Cw_u2p u2p VSS 3.0f
+Cw_u2n u2n VSS 45.4f
+Cw_ytp ytp VSS 28.2f
+Cw_ytn ytn VSS 39.5f
+Cw_vcm vcm VSS 55.4f
+Cw_ibn_i1 ibn_i1 VSS 3.0f
+Cw_ibn_i2 ibn_i2 VSS 3.0f
+Cw_ibn_sh ibn_sh VSS 20.5f
+Cw_p1 p1 VSS 86.6f
+Cw_p1b p1b VSS 84.8f
+Cw_p2 p2 VSS 84.1f
+Cw_p2b p2b VSS 86.0f
+Cw_en_hv en_hv VSS 84.0f
+Cw_rst_hv rst_hv VSS 68.1f
+Cw_rst_hvb rst_hvb VSS 68.3f
+Cw_int_rst int_rst VSS 1.2f
+Cw_bias_ok seq_bias_ok VSS 44.6f
+Cw_INP INP VSS 1.1f
+Cw_INN INN VSS 1.1f
+Cw_OUTP OUTP VSS 27.7f
+Cw_OUTN OUTN VSS 14.2f
 
-* S/H phase nets, clkgen to sah (about 200 um each)
-Cw_trkA trkA VSS 20f
-Cw_trkAb trkAb VSS 20f
-Cw_trkA_e trkA_e VSS 20f
-Cw_trkA_eb trkA_eb VSS 20f
-Cw_hldA hldA VSS 20f
-Cw_hldAb hldAb VSS 20f
-Cw_hldA_l hldA_l VSS 20f
-Cw_hldA_lb hldA_lb VSS 20f
-Cw_trkB trkB VSS 20f
-Cw_trkBb trkBb VSS 20f
-Cw_trkB_e trkB_e VSS 20f
-Cw_trkB_eb trkB_eb VSS 20f
-Cw_hldB hldB VSS 20f
-Cw_hldBb hldBb VSS 20f
-Cw_hldB_l hldB_l VSS 20f
-Cw_hldB_lb hldB_lb VSS 20f
+* S/H phase nets, clkgen to sah's switch rows
+Cw_trkA trkA VSS 8.2f
+Cw_trkAb trkAb VSS 14.0f
+Cw_trkA_e trkA_e VSS 15.6f
+Cw_trkA_eb trkA_eb VSS 6.5f
+Cw_hldA hldA VSS 10.8f
+Cw_hldAb hldAb VSS 15.4f
+Cw_hldA_l hldA_l VSS 15.3f
+Cw_hldA_lb hldA_lb VSS 7.8f
+Cw_trkB trkB VSS 14.0f
+Cw_trkBb trkBb VSS 6.8f
+Cw_trkB_e trkB_e VSS 9.2f
+Cw_trkB_eb trkB_eb VSS 15.1f
+Cw_hldB hldB VSS 10.2f
+Cw_hldBb hldBb VSS 6.9f
+Cw_hldB_l hldB_l VSS 9.9f
+Cw_hldB_lb hldB_lb VSS 15.4f
 .ends selaaf
