@@ -145,25 +145,33 @@ lvlshift-dr9:
 	signoff sim $(CONFIG) lvlshift --corner slow --at vdd=3.6 --schematic
 
 # The crossings of the specification's ranges outside the three corners (signoff/crossings.toml),
-# by hand and outside CI: each block's short bench, then the whole-circuit tone. Logs go to
-# build/crossings/.
+# by hand and outside CI: each block's short bench at every crossing, then the whole-circuit tone
+# at sf and fs (AVDD 3.6 V, DVDD 1.08 V, -40 C), ff hot at AVDD 3.0 V and ss hot at AVDD 3.0 V with
+# bcs and typical passives. Logs go to build/crossings/; a target fails when any of its runs does.
 JOBS        ?= 2
-XBLOCKS     := lvlshift clkgen bias startup loop_int1 loop_int2 loop_sh sah_hold
+XBLOCKS     := lvlshift clkgen bias bias_trip startup loop_int1 loop_int2 loop_sh sah_hold
 XSFS        := --corner sf_dvdd_low,sf_dvdd_high,fs_dvdd_low,fs_dvdd_high --at vdd=3.0,3.6 --at temp=-40,85
-XREST       := --corner ff_hot_3v0,ff_wcs,ss_bcs
+XREST       := --corner ff_hot_3v0,ff_wcs,ss_bcs,ss_hot_bcs_3v0,ss_hot_3v0
+XTONE_COLD  := --corner sf_dvdd_low,fs_dvdd_low --at vdd=3.6 --at temp=-40
+XTONE_HOT   := --corner ff_hot_3v0,ss_hot_bcs_3v0,ss_hot_3v0
 crossings: rtl setup layout
 	@mkdir -p build/crossings
+	@failed=""; \
 	for bench in $(XBLOCKS); do \
-	  echo "== $$bench at the crossings"; \
-	  signoff sim signoff/crossings.toml $$bench $(XSFS) -j $(JOBS) --out build/crossings/$$bench-sfs > build/crossings/$$bench-sfs.log 2>&1; \
-	  signoff sim signoff/crossings.toml $$bench $(XREST) -j $(JOBS) --out build/crossings/$$bench-rest > build/crossings/$$bench-rest.log 2>&1; \
-	  grep -c "^$$bench " build/crossings/$$bench-sfs.log build/crossings/$$bench-rest.log; \
-	done
+	  for part in sfs rest; do \
+	    if [ $$part = sfs ]; then at="$(XSFS)"; else at="$(XREST)"; fi; \
+	    echo "== $$bench at the crossings ($$part)"; \
+	    signoff sim signoff/crossings.toml $$bench $$at -j $(JOBS) --out build/crossings/$$bench-$$part \
+	      > build/crossings/$$bench-$$part.log 2>&1 || failed="$$failed $$bench-$$part"; \
+	    grep -c "^$$bench " build/crossings/$$bench-$$part.log || true; \
+	  done; \
+	done; \
+	if [ -n "$$failed" ]; then echo "crossings: runs failed in$$failed (build/crossings/*.log)"; exit 1; fi
 
 crossings-tone: rtl setup layout
 	@mkdir -p build/crossings
-	signoff sim signoff/crossings.toml tone $(XSFS) -j $(JOBS) --out build/crossings/tone-sfs | tee build/crossings/tone-sfs.log
-	signoff sim signoff/crossings.toml tone $(XREST) -j $(JOBS) --out build/crossings/tone-rest | tee build/crossings/tone-rest.log
+	set -o pipefail; signoff sim signoff/crossings.toml tone $(XTONE_COLD) -j $(JOBS) --out build/crossings/tone-cold | tee build/crossings/tone-cold.log
+	set -o pipefail; signoff sim signoff/crossings.toml tone $(XTONE_HOT) -j $(JOBS) --out build/crossings/tone-hot | tee build/crossings/tone-hot.log
 
 clean:
 	rm -rf build
