@@ -30,7 +30,7 @@ XBN AVDDN 0 0 en_hvn i1n i2n ishn vcmn okn bias
 XL1N i1n i1n 0 0 sg13_hv_nmos w=2u l=2u ng=1
 XL2N i2n i2n 0 0 sg13_hv_nmos w=2u l=2u ng=1
 XL3N ishn ishn 0 0 sg13_hv_nmos w=2u l=2u ng=1
-* (d) AVDD triangle, EN high
+* (d) AVDD triangle, 14 mV/us, EN high
 VAT AVDDT 0 PWL(0 {vdd-1.2} 10u {vdd-1.2} 110u {vdd+0.2} 210u {vdd-1.2})
 VENT enst 0 {dvdd}
 XDRVT ent enst DVDD 0 sg13g2_buf_1
@@ -73,17 +73,18 @@ echo "ibn_i1_ua = $&ibn_i1_ua"
 echo "ibn_i2_ua = $&ibn_i2_ua"
 echo "vcm_v = $&vcm_m"
 echo "bias_ok_v = $&ok_m"
+* the fast triangle only shows that bias_ok follows AVDD both ways; bias_trip reads the trips
 if tup gt 0
   meas tran tu_m find v(AVDDT) at=tup
-  echo "trip_up_v = $&tu_m"
+  echo "tri_up_v = $&tu_m"
 else
-  echo "bias: no value for trip_up_v: bias_ok did not rise on the AVDD ramp"
+  echo "bias: no value for tri_up_v: bias_ok did not rise on the AVDD triangle"
 end
 if tdn gt 0
   meas tran td_m find v(AVDDT) at=tdn
-  echo "trip_dn_v = $&td_m"
+  echo "tri_dn_v = $&td_m"
 else
-  echo "bias: no value for trip_dn_v: bias_ok did not fall on the AVDD ramp"
+  echo "bias: no value for tri_dn_v: bias_ok did not fall on the AVDD triangle"
 end
 echo "iavdd_ua = $&iavdd_ua"
 echo "off_en_na = $&off_en_na"
