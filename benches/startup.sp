@@ -13,7 +13,9 @@ XL2 i2 i2 0 0 sg13_hv_nmos w=2u l=2u ng=1
 VM ish ishl 0
 XL3 ishl ishl 0 0 sg13_hv_nmos w=2u l=2u ng=1
 * (b) AVDD ramp with EN high
-VAR AVDDR 0 PWL(0 0 1m {vdd})
+* The ramp starts at 1 mV: from exactly 0 V the operating point gives NaN at -40 C with the
+* AVDD-good detector's pnpMPA devices at zero bias.
+VAR AVDDR 0 PWL(0 1m 1m {vdd})
 VENR ensr 0 {dvdd}
 XDRVR enr ensr DVDD 0 sg13g2_buf_1
 XLSR AVDDR DVDD 0 enr en_hvr en_hvbr lvlshift
