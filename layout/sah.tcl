@@ -18,16 +18,23 @@ set wtrack 0.3
 set wsupply 0.5
 set margin 1.0
 set partgap 1.6
+set capchannelgap 3.4
 set spinegap 2.0
 set devgap 0.7
-set capgap 2.0
+set capgap 3.4
+set capcenter 5.2
+set axishalf 1.9
+set shieldhalf 0.5
 
 # net classes
 set supplies {AVDD VSS}
 set holding {tAp tAn tBp tBn vgp vgn}
 set quiet {AVDD VSS vcm}
+# Give the bottom plates and u2 their spines on the axis, innermost, and the top plates theirs
+# at the edge: no track of one then crosses a spine of the other.
+set driven {bAp bBp inp}
 # edge band from the core outward: top plates between supplies
-set edgeorder {tAp VSS tBp AVDD bAp bBp inp ytp outp}
+set edgeorder {tAp VSS tBp AVDD ytp outp}
 
 # ---------------------------------------------------------------- netlist
 
@@ -180,8 +187,10 @@ proc shape {name} {
             set w [dict get $params w]
             set l [dict get $params l]
             set cell [kitcell cap_cmim w $w l $l]
-            # straps off center, so a bottom strap never meets the next row's top strap
-            lappend terms [list -2 [expr {$l / 2 - 1}] top plate $plate]
+            # straps off center, so a bottom strap never meets the next row's top strap; a Cs
+            # unit's top strap further out, away from the bottom plates' spines on the axis
+            set dx [expr {$name eq "dummy" || [string match XCs* $name] ? -4.5 : -2}]
+            lappend terms [list $dx [expr {$l / 2 - 1}] top plate $plate]
             lappend terms [list 2 [expr {-$l / 2 - 0.4}] bottom plate $bottom]
             set hw [expr {$w / 2 + 0.6}]
             set hh [expr {$l / 2 + 0.6}]
@@ -203,7 +212,9 @@ proc capunits {args} {
     return $row
 }
 # Cs: each half interleaves its A and B units about a common centroid, in a
-# ring of dummies. Input pair: a cross-quad (M1a M2a over M2b M1b).
+# ring of dummies. Switches: the bottom-plate ones in two rows, the top-plate
+# ones in two rows below them, so no stub of a bottom plate or u2 crosses a
+# track of a holding node (DR-25). Input pair: a cross-quad (M1a M2a over M2b M1b).
 set rows [list \
     [list [capunits D D D] {} [capunits D D D]] \
     [list [capunits D Ap1 Bp1] {} [capunits Bn1 An1 D]] \
@@ -211,10 +222,12 @@ set rows [list \
     [list [capunits D Ap3 Bp3] {} [capunits Bn3 An3 D]] \
     [list [capunits D Bp4 Ap4] {} [capunits An4 Bn4 D]] \
     [list [capunits D D D] {} [capunits D D D]] \
-    {{XMhbAp_p XMtbAp_p XMdbAp_p XMttAp_p XMhtAp_p XMhtBp_p XMttBp_p XMdbBp_p XMtbBp_p XMhbBp_p} {XMen_p}
-     {XMhbBn_p XMtbBn_p XMdbBn_p XMttBn_p XMhtBn_p XMhtAn_p XMttAn_p XMdbAn_p XMtbAn_p XMhbAn_p}} \
-    {{XMhbAp_n XMtbAp_n XMdbAp_n XMttAp_n XMhtAp_n XMhtBp_n XMttBp_n XMdbBp_n XMtbBp_n XMhbBp_n} {XMen_n}
-     {XMhbBn_n XMtbBn_n XMdbBn_n XMttBn_n XMhtBn_n XMhtAn_n XMttAn_n XMdbAn_n XMtbAn_n XMhbAn_n}} \
+    {{XMhbAp_p XMtbAp_p XMdbAp_p XMdbBp_p XMtbBp_p XMhbBp_p} {}
+     {XMhbBn_p XMtbBn_p XMdbBn_p XMdbAn_p XMtbAn_p XMhbAn_p}} \
+    {{XMhbAp_n XMtbAp_n XMdbAp_n XMdbBp_n XMtbBp_n XMhbBp_n} {}
+     {XMhbBn_n XMtbBn_n XMdbBn_n XMdbAn_n XMtbAn_n XMhbAn_n}} \
+    {{XMttAp_p XMhtAp_p XMhtBp_p XMttBp_p} {XMen_p} {XMttBn_p XMhtBn_p XMhtAn_p XMttAn_p}} \
+    {{XMttAp_n XMhtAp_n XMhtBp_n XMttBp_n} {XMen_n} {XMttBn_n XMhtBn_n XMhtAn_n XMttAn_n}} \
     {{ota_XS1a_p ota_XS1b_p ota_XS2a_p ota_XS2b_p ota_XMoff_x1p} {ota_XMoff_md ota_XMen_p}
      {ota_XMoff_x1n ota_XS2d_p ota_XS2c_p ota_XS1d_p ota_XS1c_p}} \
     {{ota_XS1a_n ota_XS1b_n ota_XS2a_n ota_XS2b_n XMoff_vgp} {ota_XMoff_ibn ota_XMoff_tail ota_XMen_n ota_XMoff_cm}
@@ -237,6 +250,7 @@ foreach row $rows {
     lassign $row left center right
     set r [llength $rowheight]
     set gap [expr {[string match XCs* [lindex $left end]] ? $capgap : $devgap}]
+    set capcells($r) [expr {[lindex $left end] eq "dummy" || [string match XCs* [lindex $left end]]}]
     set height 0
     set items {}
     set width 0
@@ -250,6 +264,8 @@ foreach row $rows {
         set x [expr {$x + 2 * $hw + $gap}]
     }
     set edge [expr {$width > 0 ? $width / 2 - $gap / 2 : -$gap / 2}]
+    # Close the Cs rows about the axis, so the inner units' bottom plates cover the spines there.
+    if {$width == 0 && $gap == $capgap} {set edge [expr {$capcenter / 2 - $gap}]}
     set x [expr {-$edge - $gap}]
     foreach name [lreverse $left] {
         set hw [lindex [shape $name] 1]
@@ -307,6 +323,7 @@ proc needsspine {net} {
 }
 set edge {}
 set center {}
+set inner {}
 foreach net [lsort [array names partsof]] {
     set other [mirror $net]
     if {![needsspine $net] && ![needsspine $other]} continue
@@ -314,6 +331,8 @@ foreach net [lsort [array names partsof]] {
     set right [expr {[info exists onright($net)] || [info exists onleft($other)]}]
     if {$net in $supplies} {
         lappend edge $net
+    } elseif {$net in $driven} {
+        lappend inner $net
     } elseif {$left && $right} {
         if {[string compare $net $other] <= 0} {lappend center [list $lowest($net) $net]}
     } elseif {$left} {
@@ -326,6 +345,7 @@ set center [lmap item [lsort -integer -decreasing -index 0 $center] {lindex $ite
 set center [lsearch -all -inline -not -regexp $center {^(vcm|ibn)$}]
 set center [linsert $center [lsearch $center vgn] vcm]
 set center [linsert $center [expr {[lsearch $center vgn] + 1}] ibn]
+set center [concat [lmap net $driven {expr {$net in $inner ? $net : [continue]}}] $center]
 set edge [concat [lmap net $edgeorder {expr {$net in $edge ? $net : [continue]}}] \
     [lmap net $edge {expr {$net in $edgeorder ? [continue] : $net}}]]
 foreach band {edge center} start [list [expr {$xmax + $spinegap}] [expr {$spinepitch / 2}]] {
@@ -443,7 +463,8 @@ for {set c 0} {$c <= $nrows} {incr c} {
     set nu [expr {[info exists nslots($c,upper)] ? $nslots($c,upper) : 0}]
     set nl [expr {[info exists nslots($c,lower)] ? $nslots($c,lower) : 0}]
     set upper($c) [expr {$y - $margin}]
-    set lower($c) [expr {$y - $margin - $nu * $pitch - ($nu && $nl ? $partgap : 0)}]
+    set gap [expr {$c > 0 && $c < $nrows && $capcells([expr {$c - 1}]) && $capcells($c) ? $capchannelgap : $partgap}]
+    set lower($c) [expr {$y - $margin - $nu * $pitch - ($nu && $nl ? $gap : 0)}]
     set y [expr {$lower($c) - $nl * $pitch - $margin}]
     if {$c < $nrows} {
         set y [expr {$y - [lindex $rowheight $c]}]
@@ -468,6 +489,43 @@ foreach item $placed {
     incr k
 }
 puts "sah: $k instances"
+
+# Shield each Cs unit from its neighbour of the other set: a VSS Metal5 strip down the column
+# gap between them, joined to the dummies' bottom plates in the first and last rows.
+foreach item $placed {
+    lassign $item name cell x hh r
+    if {[string match XCs* $name] || $name eq "dummy"} {lappend caprow($r) [list $x $name $hh]}
+}
+set gaps {}
+foreach r [array names caprow] {
+    set units [lsort -real -index 0 $caprow($r)]
+    foreach a [lrange $units 0 end-1] b [lrange $units 1 end] {
+        set sa [string index [lindex $a 1] 3]
+        set sb [string index [lindex $b 1] 3]
+        if {$sa in {A B} && $sb in {A B} && $sa ne $sb} {
+            lappend gaps [ongrid [expr {([lindex $a 0] + [lindex $b 0]) / 2}]]
+        }
+    }
+}
+set gaps [lsort -unique -real $gaps]
+# Each strip carries TopMetal1 over the Cs rows, through TopVia1 outside the MIM.
+set caprows [lsort -integer [array names caprow]]
+set hh [lindex $caprow([lindex $caprows 0]) 0 2]
+set ytop [expr {$rowbottom([lindex $caprows 0]) + $hh}]
+set ybottom [expr {$rowbottom([lindex $caprows end]) + $hh}]
+set y1 [expr {$rowbottom([lindex $caprows 0]) - 1.0}]
+set y2 [expr {$rowbottom([lindex $caprows end]) + 2 * $hh + 1.0}]
+foreach xg $gaps {
+    rect m5 [expr {$xg - $shieldhalf}] $ybottom [expr {$xg + $shieldhalf}] $ytop
+    rect m6 [expr {$xg - 0.82}] $y2 [expr {$xg + 0.82}] $y1
+    for {set yv [expr {$y2 + 1.0}]} {$yv <= $y1 - 1.0} {set yv [expr {$yv + 2.0}]} {
+        square via5 $xg $yv 0.31
+    }
+}
+# Cover the bottom plates' spines on the axis with a VSS Metal5 strip, against the top plates of
+# the inner units.
+rect m5 -$axishalf $ybottom $axishalf $ytop
+puts "sah: [llength $gaps] Cs column gaps and the axis shielded"
 
 # Draw stubs from the terminals to their tracks.
 set stacks {}
