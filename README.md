@@ -210,7 +210,10 @@ rungs differ by 0.65 dB, and its alias (1.53 µV at 0.12 ns) is about as large a
 (1.41 µV), so the fit may limit how well it can be read as much as the step cap does. Its best figure is
 104.24 dB, 8 dB under the ideal loop. The 10·fs + 20 kHz band has not converged: the rung at
 0.12 ns still moved 6.7 dB, to 122.83 dB, with an alias of 0.18 µV against a residual of
-0.58 µV. A finer rung would take about 4 hours of one core and did not run (pending alias-bands). A
+0.58 µV. Rungs at 0.06 ns for both bands were started on 2026-12-24 and stopped after 41
+minutes, at 15.3 µs of their 118 µs, on a machine shared with five other jobs: a rung takes
+about 3.5 hours of one core on an idle machine and about 5 hours on a loaded one
+(doc/failures.md), so neither band has a finer rung yet (pending alias-bands). A
 5 ns cap misreads every band by 21 to 73 dB, as DR-32 found. These runs are the transistor
 points that the model's response will be checked against.
 
@@ -316,6 +319,7 @@ rate_min_per_100us), and `make test` ends with design/runtime.py's sum over the 
 | 2026-12-23 | 3e26275 (windows 15 µs after READY, int_rst 32 cycles) | 2 576 | 10.0 | 41.4 | 288.6 |
 | 2026-12-23 | 04d5d84 (the same circuits) | 2 576 | 10.6 | 43.8 | 306.0 |
 | 2026-12-23 | fa53370 (windows 40 µs after READY, int_rst 24 cycles) | 2 700 | 12.5 | 52.6 | 372.5 |
+| 2026-12-24 | b3b2280 (the same circuits) | 2 700 | 11.1 | 46.9 | 333.0 |
 
 The longer windows add 124 µs of whole-circuit time against the shorter reset. The rate rose
 from 10.0–10.6 to 12.5 minutes per 100 µs. The dcgain runs, 59 µs as before, took 386–467 s each
