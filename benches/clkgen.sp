@@ -53,31 +53,31 @@ XLp2c vmid p2b vmid nwell sg13_hv_pmos w=1.2u l=0.4u ng=1 m=8
 XLp2d vmid p2b vmid nwell sg13_hv_pmos w=1u l=0.4u ng=1 m=4
 
 * top-level wires from the floorplan (design/floorplan.py)
-Cw1 trkA 0 8.2f
-Cw2 trkAb 0 14.0f
-Cw3 trkA_e 0 15.6f
-Cw4 trkA_eb 0 6.5f
-Cw5 hldA 0 10.8f
-Cw6 hldAb 0 15.4f
-Cw7 hldA_l 0 15.3f
-Cw8 hldA_lb 0 7.8f
-Cw9 trkB 0 14.0f
-Cw10 trkBb 0 6.8f
-Cw11 trkB_e 0 9.2f
-Cw12 trkB_eb 0 15.1f
-Cw13 hldB 0 10.2f
-Cw14 hldBb 0 6.9f
-Cw15 hldB_l 0 9.9f
-Cw16 hldB_lb 0 15.4f
-Cw17 p1 0 86.6f
-Cw18 p1b 0 84.8f
-Cw19 p2 0 84.1f
-Cw20 p2b 0 86.0f
+Cw1 trkA 0 15.0f
+Cw2 trkAb 0 15.1f
+Cw3 trkA_e 0 13.7f
+Cw4 trkA_eb 0 7.1f
+Cw5 hldA 0 8.0f
+Cw6 hldAb 0 14.0f
+Cw7 hldA_l 0 14.7f
+Cw8 hldA_lb 0 15.6f
+Cw9 trkB 0 15.3f
+Cw10 trkBb 0 15.4f
+Cw11 trkB_e 0 13.9f
+Cw12 trkB_eb 0 6.9f
+Cw13 hldB 0 7.8f
+Cw14 hldBb 0 14.2f
+Cw15 hldB_l 0 6.6f
+Cw16 hldB_lb 0 5.7f
+Cw17 p1 0 67.6f
+Cw18 p1b 0 74.6f
+Cw19 p2 0 67.4f
+Cw20 p2b 0 74.7f
 
 * en_hv and reset lines: gates and wire
-Cen en_hv 0 134.0f
-Crst rst_hv 0 68.1f
-Crstb rst_hvb 0 73.3f
+Cen en_hv 0 121.6f
+Crst rst_hv 0 58.4f
+Crstb rst_hvb 0 63.6f
 
 * DVDD absent: a second instance with DVDD and all inputs at VSS
 VAN AVDDN 0 PWL(0 0 0.1u {vdd})

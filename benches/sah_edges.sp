@@ -39,26 +39,26 @@ Xdut AVDD 0 inp inn ytp ytn outp outn vcm ibn p1 p1b p2 p2b
 + trkB trkBb trkB_e trkB_eb hldB hldBb hldB_l hldB_lb en_hv sah
 
 * top-level wires from the floorplan (design/floorplan.py)
-Cw1 trkA 0 8.2f
-Cw2 trkAb 0 14.0f
-Cw3 trkA_e 0 15.6f
-Cw4 trkA_eb 0 6.5f
-Cw5 hldA 0 10.8f
-Cw6 hldAb 0 15.4f
-Cw7 hldA_l 0 15.3f
-Cw8 hldA_lb 0 7.8f
-Cw9 trkB 0 14.0f
-Cw10 trkBb 0 6.8f
-Cw11 trkB_e 0 9.2f
-Cw12 trkB_eb 0 15.1f
-Cw13 hldB 0 10.2f
-Cw14 hldBb 0 6.9f
-Cw15 hldB_l 0 9.9f
-Cw16 hldB_lb 0 15.4f
-Cw17 p1 0 86.6f
-Cw18 p1b 0 84.8f
-Cw19 p2 0 84.1f
-Cw20 p2b 0 86.0f
+Cw1 trkA 0 15.0f
+Cw2 trkAb 0 15.1f
+Cw3 trkA_e 0 13.7f
+Cw4 trkA_eb 0 7.1f
+Cw5 hldA 0 8.0f
+Cw6 hldAb 0 14.0f
+Cw7 hldA_l 0 14.7f
+Cw8 hldA_lb 0 15.6f
+Cw9 trkB 0 15.3f
+Cw10 trkBb 0 15.4f
+Cw11 trkB_e 0 13.9f
+Cw12 trkB_eb 0 6.9f
+Cw13 hldB 0 7.8f
+Cw14 hldBb 0 14.2f
+Cw15 hldB_l 0 6.6f
+Cw16 hldB_lb 0 5.7f
+Cw17 p1 0 67.6f
+Cw18 p1b 0 74.6f
+Cw19 p2 0 67.4f
+Cw20 p2b 0 74.7f
 
 * CMFB switch gates of the two ota_int, channels at vcm
 XLp1a vcm p1 vcm 0 sg13_hv_nmos w=0.6u l=0.45u ng=1 m=8
@@ -67,9 +67,9 @@ XLp2a vcm p2 vcm 0 sg13_hv_nmos w=0.6u l=0.45u ng=1 m=8
 XLp2c vcm p2b vcm nwell sg13_hv_pmos w=1.2u l=0.4u ng=1 m=8
 
 * en_hv and reset lines: the other blocks' gates and wire
-Cen en_hv 0 114.0f
-Crst rst_hv 0 68.1f
-Crstb rst_hvb 0 73.3f
+Cen en_hv 0 101.6f
+Crst rst_hv 0 58.4f
+Crstb rst_hvb 0 63.6f
 
 * loads: Rfb1||Rfb2 = 100 kohm per side to vcm (rppd)
 XRfbp ytp vcm 0 rppd w=0.5u l=196.8u b=0
@@ -207,7 +207,17 @@ meas tran yb4 find yd at=$&tb4
 meas tran yaf find yd at=$&taf
 meas tran ub4 find ud at=$&tb4
 meas tran uaf find ud at=$&taf
-let feed_frac = (yaf - yb4)/(uaf - ub4)
+* Subtract the drift of the same window in hold ks+5, held by the same set at the same +FS
+* with a steady input, because a hold drifts by about 1e-4 of FS without any step.
+let tk = tstp - 2*tc
+meas tran tc6 when v(CLK)=$&dh rise=1 td=$&tk
+let tb4s = tc6 - (tc8 - tb4)
+let tafs = tc6 - 3e-9
+meas tran yb4s find yd at=$&tb4s
+meas tran yafs find yd at=$&tafs
+let drift_frac = (yafs - yb4s)/(uaf - ub4)
+let feed_raw_frac = (yaf - yb4)/(uaf - ub4)
+let feed_frac = feed_raw_frac - drift_frac
 let feed_db = 20*log10(abs(feed_frac) + 1e-12)
 
 echo "sah_edges: common mode of yt over the last period"
@@ -231,6 +241,7 @@ echo "kick_p_frac = $&kick_p_frac"
 echo "kick_n_frac = $&kick_n_frac"
 echo "kick_adc_p_frac = $&kick_adc_p_frac"
 echo "kick_adc_n_frac = $&kick_adc_n_frac"
+echo "feed_raw_frac = $&feed_raw_frac"
 echo "feed_frac = $&feed_frac"
 echo "feed_db = $&feed_db"
 echo "ytcm_mv = $&ytcm_mv"

@@ -24,12 +24,12 @@ XLEN AVDD DVDD VSS en en_ls en_lsb lvlshift
 XLRS AVDD DVDD VSS rst_g rst_ls rst_lsb lvlshift
 
 * enable and reset buffers
-* en_hv drives about 50 fF of gates in five blocks plus 84 fF of wire; it moves only with EN
+* en_hv drives about 50 fF of gates in five blocks plus 72 fF of wire; it moves only with EN
 XMen1 en_hv en_lsb VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMen2 en_hv en_lsb AVDD AVDD sg13_hv_pmos w=2u l=0.4u ng=1
 XMen3 en_hvb en_ls VSS VSS sg13_hv_nmos w=0.4u l=0.6u ng=1
 XMen4 en_hvb en_ls AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1
-* rst_hv/rst_hvb drive the reset gates of int1 and int2 and 68 fF of wire: small, they move
+* rst_hv/rst_hvb drive the reset gates of int1 and int2 and 59 fF of wire: small, they move
 * only at the end of the reset
 XMrs1 rst_hv rst_lsb VSS VSS sg13_hv_nmos w=0.4u l=0.6u ng=1
 XMrs2 rst_hv rst_lsb AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1
@@ -137,13 +137,11 @@ XMAe1 trkA_e_i q VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1
 XMAe2 trkA_e_i hldA_l VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1
 XMAe3 xAe q AVDD AVDD sg13_hv_pmos w=1.6u l=1u ng=1
 XMAe4 trkA_e_i hldA_l xAe AVDD sg13_hv_pmos w=1.6u l=1u ng=1
-* drivers: 0.6-0.8 ns edges into sah's gates and the floorplan's wire
-* trkA_eb carries only 6.5 fF of wire: long channels
-XMAe5 trkA_eb trkA_e_i VSS VSS sg13_hv_nmos w=0.4u l=1.3u ng=1
-XMAe6 trkA_eb trkA_e_i AVDD AVDD sg13_hv_pmos w=1u l=0.95u ng=1
-* trkA_e, 15.6 fF of wire
-XMAe7 trkA_e trkA_eb VSS VSS sg13_hv_nmos w=0.4u l=0.8u ng=1
-XMAe8 trkA_e trkA_eb AVDD AVDD sg13_hv_pmos w=1u l=0.65u ng=1
+* drivers: the one phase driver size, n 0.5/0.6 and p 1.2/0.5 (trims at the end)
+XMAe5 trkA_eb trkA_e_i VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
+XMAe6 trkA_eb trkA_e_i AVDD AVDD sg13_hv_pmos w=1.2u l=0.5u ng=1
+XMAe7 trkA_e trkA_eb VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
+XMAe8 trkA_e trkA_eb AVDD AVDD sg13_hv_pmos w=1.2u l=0.5u ng=1
 
 * bottom plate: trkA = trkA_e through three long inverters (>= 1 ns at fast)
 XMAt1 dtA1 trkA_e VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1
@@ -152,9 +150,9 @@ XMAt3 dtA2 dtA1 VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1
 XMAt4 dtA2 dtA1 AVDD AVDD sg13_hv_pmos w=0.8u l=1u ng=1
 XMAt5 dtA3 dtA2 VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1
 XMAt6 dtA3 dtA2 AVDD AVDD sg13_hv_pmos w=0.8u l=1u ng=1
-* drivers: 0.6-0.8 ns edges into 12-15 um of switch gate and 8-14 fF of wire
-XMAt7 trkA dtA3 VSS VSS sg13_hv_nmos w=0.5u l=0.75u ng=1
-XMAt8 trkA dtA3 AVDD AVDD sg13_hv_pmos w=1.2u l=0.6u ng=1
+* drivers: the phase driver size into 12-15 um of switch gate and 15 fF of wire
+XMAt7 trkA dtA3 VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
+XMAt8 trkA dtA3 AVDD AVDD sg13_hv_pmos w=1.2u l=0.5u ng=1
 XMAt9 trkAb trkA VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
 XMAt10 trkAb trkA AVDD AVDD sg13_hv_pmos w=1.2u l=0.5u ng=1
 
@@ -168,13 +166,13 @@ XMAh5 xAh2 trkA AVDD AVDD sg13_hv_pmos w=1.6u l=0.6u ng=1
 XMAh6 xAh3 hldB_l xAh2 AVDD sg13_hv_pmos w=1.6u l=0.6u ng=1
 XMAh7 hldA_i qb xAh3 AVDD sg13_hv_pmos w=1.6u l=0.6u ng=1
 XMAh8 hldA_i trkBb xAh3 AVDD sg13_hv_pmos w=1.6u l=0.6u ng=1
-* hold drivers: 0.6-0.8 ns edges into 11-15 fF of wire
-XMAh9 hldAb hldA_i xAh4 VSS sg13_hv_nmos w=0.8u l=0.85u ng=1
-XMAh10 xAh4 en_hv VSS VSS sg13_hv_nmos w=0.8u l=0.85u ng=1
-XMAh11 hldAb hldA_i AVDD AVDD sg13_hv_pmos w=1u l=0.65u ng=1
+* hold drivers: the phase driver size, the stacked nmos twice as wide
+XMAh9 hldAb hldA_i xAh4 VSS sg13_hv_nmos w=1u l=0.6u ng=1
+XMAh10 xAh4 en_hv VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+XMAh11 hldAb hldA_i AVDD AVDD sg13_hv_pmos w=1.2u l=0.5u ng=1
 XMAh12 hldAb en_hv AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1
-XMAh13 hldA hldAb VSS VSS sg13_hv_nmos w=0.4u l=0.85u ng=1
-XMAh14 hldA hldAb AVDD AVDD sg13_hv_pmos w=1u l=0.7u ng=1
+XMAh13 hldA hldAb VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
+XMAh14 hldA hldAb AVDD AVDD sg13_hv_pmos w=1.2u l=0.5u ng=1
 
 * late copy: hldA_l = hldA through three long inverters (>= 1 ns at fast and at sf cold)
 XMAl1 dlA1 hldA VSS VSS sg13_hv_nmos w=0.3u l=1.2u ng=1
@@ -195,13 +193,11 @@ XMBe1 trkB_e_i hb VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1
 XMBe2 trkB_e_i hldB_l VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1
 XMBe3 xBe hb AVDD AVDD sg13_hv_pmos w=1.6u l=1u ng=1
 XMBe4 trkB_e_i hldB_l xBe AVDD sg13_hv_pmos w=1.6u l=1u ng=1
-* drivers: 0.6-0.8 ns edges into sah's gates and the floorplan's wire
-* trkB_eb, 15.1 fF of wire
-XMBe5 trkB_eb trkB_e_i VSS VSS sg13_hv_nmos w=0.4u l=0.75u ng=1
-XMBe6 trkB_eb trkB_e_i AVDD AVDD sg13_hv_pmos w=1u l=0.7u ng=1
-* trkB_e carries only 9.2 fF of wire: long channels
-XMBe7 trkB_e trkB_eb VSS VSS sg13_hv_nmos w=0.4u l=1.05u ng=1
-XMBe8 trkB_e trkB_eb AVDD AVDD sg13_hv_pmos w=1u l=0.75u ng=1
+* drivers: the phase driver size (trims at the end)
+XMBe5 trkB_eb trkB_e_i VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
+XMBe6 trkB_eb trkB_e_i AVDD AVDD sg13_hv_pmos w=1.2u l=0.5u ng=1
+XMBe7 trkB_e trkB_eb VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
+XMBe8 trkB_e trkB_eb AVDD AVDD sg13_hv_pmos w=1.2u l=0.5u ng=1
 
 * bottom plate: trkB = trkB_e through three long inverters
 XMBt1 dtB1 trkB_e VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1
@@ -210,11 +206,11 @@ XMBt3 dtB2 dtB1 VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1
 XMBt4 dtB2 dtB1 AVDD AVDD sg13_hv_pmos w=0.8u l=1u ng=1
 XMBt5 dtB3 dtB2 VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1
 XMBt6 dtB3 dtB2 AVDD AVDD sg13_hv_pmos w=0.8u l=1u ng=1
-* drivers: 0.6-0.8 ns edges into 12-15 um of switch gate and 7-14 fF of wire
+* drivers: the phase driver size into 12-15 um of switch gate and 15 fF of wire
 XMBt7 trkB dtB3 VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
 XMBt8 trkB dtB3 AVDD AVDD sg13_hv_pmos w=1.2u l=0.5u ng=1
-XMBt9 trkBb trkB VSS VSS sg13_hv_nmos w=0.5u l=0.75u ng=1
-XMBt10 trkBb trkB AVDD AVDD sg13_hv_pmos w=1.2u l=0.6u ng=1
+XMBt9 trkBb trkB VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
+XMBt10 trkBb trkB AVDD AVDD sg13_hv_pmos w=1.2u l=0.5u ng=1
 
 * hold: hldB = NOT(trkB OR hldA_l OR (hbb AND trkAb)) AND en_hv
 XMBh1 hldB_i trkB VSS VSS sg13_hv_nmos w=0.3u l=1.5u ng=1
@@ -225,13 +221,13 @@ XMBh5 xBh2 trkB AVDD AVDD sg13_hv_pmos w=1.6u l=0.6u ng=1
 XMBh6 xBh3 hldA_l xBh2 AVDD sg13_hv_pmos w=1.6u l=0.6u ng=1
 XMBh7 hldB_i hbb xBh3 AVDD sg13_hv_pmos w=1.6u l=0.6u ng=1
 XMBh8 hldB_i trkAb xBh3 AVDD sg13_hv_pmos w=1.6u l=0.6u ng=1
-* hold drivers: 0.6-0.8 ns edges into only 7-10 fF of wire, so long channels
-XMBh9 hldBb hldB_i xBh4 VSS sg13_hv_nmos w=0.8u l=1.25u ng=1
-XMBh10 xBh4 en_hv VSS VSS sg13_hv_nmos w=0.8u l=1.25u ng=1
-XMBh11 hldBb hldB_i AVDD AVDD sg13_hv_pmos w=1u l=0.9u ng=1
+* hold drivers: the phase driver size, the stacked nmos twice as wide
+XMBh9 hldBb hldB_i xBh4 VSS sg13_hv_nmos w=1u l=0.6u ng=1
+XMBh10 xBh4 en_hv VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+XMBh11 hldBb hldB_i AVDD AVDD sg13_hv_pmos w=1.2u l=0.5u ng=1
 XMBh12 hldBb en_hv AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1
-XMBh13 hldB hldBb VSS VSS sg13_hv_nmos w=0.4u l=0.95u ng=1
-XMBh14 hldB hldBb AVDD AVDD sg13_hv_pmos w=1u l=0.8u ng=1
+XMBh13 hldB hldBb VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
+XMBh14 hldB hldBb AVDD AVDD sg13_hv_pmos w=1.2u l=0.5u ng=1
 
 * late copy: hldB_l = hldB through three long inverters (>= 1 ns at fast and at sf cold)
 XMBl1 dlB1 hldB VSS VSS sg13_hv_nmos w=0.3u l=1.2u ng=1
@@ -267,7 +263,7 @@ XMp15 p2d dp2 VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1
 XMp16 p2d dp2 AVDD AVDD sg13_hv_pmos w=0.8u l=1u ng=1
 
 * CMFB drivers
-* 0.5-1 ns edges into about 100 fF: 85 fF of wire from the floorplan, 15 fF of switch gates
+* 0.7-0.85 ns edges into about 90 fF: 67-75 fF of wire from the floorplan, 15 fF of switch gates
 XMpo1 p1b p1_i VSS VSS sg13_hv_nmos w=1.2u l=0.6u ng=1
 XMpo2 p1b p1_i AVDD AVDD sg13_hv_pmos w=2.9u l=0.5u ng=1
 XMpo3 p1 p1b VSS VSS sg13_hv_nmos w=1.1u l=0.6u ng=1
@@ -337,9 +333,18 @@ Cw_p1d p1d VSS 2f
 Cw_dp2 dp2 VSS 2f
 Cw_p2d p2d VSS 2f
 
-* late complements: edge-rate loads
-* With only 8 and 15 fF of wire their edges fall under 0.5 ns. Load them rather than lengthen
-* their drivers, so the late pair keeps the drivers that its late-copy margin was set with.
-XCeA hldA_lb VSS cap_cmim w=3.65u l=3.65u
-XCeB hldB_lb VSS cap_cmim w=2.95u l=2.95u
+* phase trims: edge-rate loads
+* All sixteen phases share one driver size. A net with less switch gate or wire than trkA
+* carries a cap_cmim of 5-22 fF (about 1.58 fF/um^2), which brings its edge to 0.6-0.7 ns.
+XCt_trkA_e trkA_e VSS cap_cmim w=3.28u l=3.28u
+XCt_trkA_eb trkA_eb VSS cap_cmim w=3.73u l=3.73u
+XCt_hldA hldA VSS cap_cmim w=3.56u l=3.56u
+XCt_hldAb hldAb VSS cap_cmim w=3.18u l=3.18u
+XCt_hldA_lb hldA_lb VSS cap_cmim w=2.10u l=2.10u
+XCt_trkB_e trkB_e VSS cap_cmim w=3.08u l=3.08u
+XCt_trkB_eb trkB_eb VSS cap_cmim w=3.73u l=3.73u
+XCt_hldB hldB VSS cap_cmim w=3.73u l=3.73u
+XCt_hldBb hldBb VSS cap_cmim w=3.08u l=3.08u
+XCt_hldB_l hldB_l VSS cap_cmim w=1.78u l=1.78u
+XCt_hldB_lb hldB_lb VSS cap_cmim w=3.38u l=3.38u
 .ends clkgen

@@ -28,7 +28,12 @@ CHANNEL_LOOP_UM = 20.0  # int2 to sah: u2p, ytp, vcm, ibn_sh
 CHANNEL_LOW_UM = 25.0   # under the core row: the n side of the loop, CMFB, enables, OUTP
 SEQ_AREA_UM2 = 2500.0   # sequencer and its two drivers: about 30 flip-flops of sg13g2 cells
 SEQ_WIDTH_UM = 48.0
-BIAS_MIN_H_UM = 62.0    # the 5 pF cap_cmim's outline (58.9 um) and its ring
+DETECTOR_FIRST = "XMPS"  # bias's AVDD-good detector, first and last device
+DETECTOR_LAST = "XMB4"
+
+PHASE_NETS = ["trkA", "trkAb", "trkA_e", "trkA_eb", "hldA", "hldAb", "hldA_l", "hldA_lb",
+              "trkB", "trkBb", "trkB_e", "trkB_eb", "hldB", "hldBb", "hldB_l", "hldB_lb"]
+CMFB_NETS = ["p1", "p1b", "p2", "p2b"]
 
 
 # ---------------------------------------------------------------- kit
@@ -97,13 +102,18 @@ def read_subckts(folder):
             elif name and words[0][0] in "Xx":
                 params = dict(w.split("=", 1) for w in words if "=" in w)
                 model = [w for w in words if "=" not in w][-1]
-                cells[name].append((model, {k: float(v.rstrip("u")) for k, v in params.items()
-                                            if k in ("w", "l", "ng", "m")}))
+                cells[name].append((model, {k: float(v.rstrip("up")) for k, v in params.items()
+                                            if k in ("w", "l", "ng", "m", "a", "p")}, words[0]))
     return cells
 
 
 def outline_um2(model, p):
     """Device outline as the kit's generators draw it (fitted to the drawn sah's cells)."""
+    if model == "pnpMPA":
+        # emitter a = w*l, p = 2*(w + l); base, collector and substrate rings around it
+        w = 0.25 * (p["p"] + ((p["p"] ** 2) - 16 * p["a"]) ** 0.5)
+        l = p["a"] / w
+        return (2 * w + 3.7) * (l + 4.3)
     w, l = p["w"], p["l"]
     if model == "rppd":
         return (w + 1.48) * (l + 2.34)
@@ -128,9 +138,12 @@ def tally(cells, cell, out=None):
     """Device and outline areas of a cell: transistors apart from the passives."""
     out = out if out is not None else {"device": {"mos": 0.0, "rppd": 0.0, "cap_cmim": 0.0},
                                        "outline_mos": 0.0, "outline_passive": 0.0}
-    for model, p in cells[cell]:
+    for model, p, _ in cells[cell]:
         if model in cells:
             tally(cells, model, out)
+            continue
+        if model == "pnpMPA":
+            out["outline_passive"] += outline_um2(model, p)
             continue
         if model not in ("rppd", "cap_cmim") and not model.startswith("sg13_hv"):
             continue
@@ -199,6 +212,15 @@ class Block:
         self.pins[net] = (self.x + x, self.y + y, self.y + (y if y2 is None else y2))
 
 
+def split_bias(cells):
+    """The bias cell as two blocks: its core (mirrors, start-up, vcm and the 5 pF) and the
+    AVDD-good detector (rppd legs, pnpMPA array, comparator, down-shift)."""
+    names = [d[2] for d in cells["bias"]]
+    first, last = names.index(DETECTOR_FIRST), names.index(DETECTOR_LAST)
+    cells["bias_det"] = cells["bias"][first:last + 1]
+    cells["bias_core"] = cells["bias"][:first] + cells["bias"][last + 1:]
+
+
 def build(cells, sah):
     """Outlines, pins and the macro's size."""
     left, bottom, right, top = sah["bbox"]
@@ -210,40 +232,47 @@ def build(cells, sah):
         t = tally(cells, cell)
         return t, t["outline_mos"] / util_group + t["outline_passive"] / UTIL_ARRAY
 
-    areas = {name: estimate(name) for name in ("int1", "int2", "bias", "clkgen")}
+    split_bias(cells)
+    areas = {name: estimate(name) for name in ("int1", "int2", "clkgen", "bias_core",
+                                               "bias_det")}
 
-    # core row: int1 | int2 | sah | clkgen, all at the sah's height
-    y_core = EDGE_UM + 0.0
+    def sah_y(y_local):
+        return y_local - bottom
+
+    # core row: int1 | int2 | sah, all at the sah's height, over the channel of the low routes
+    y_core = EDGE_UM + CHANNEL_LOW_UM
     w1 = areas["int1"][1] / sah_h
     w2 = areas["int2"][1] / sah_h
     x_int2 = EDGE_UM + w1 + CHANNEL_UM
     x_sah = x_int2 + w2 + CHANNEL_LOOP_UM
-    x_clk = x_sah + sah_w + CHANNEL_UM
+    x_col = x_sah + sah_w + CHANNEL_UM
 
-    # clkgen beside the switch rows, above the n-side loop ports
-    def sah_y(y_local):
-        return y_local - bottom
+    # column beside sah: clkgen facing the switch rows, seq on top of it, the bias core
+    # down to the low channel; clkgen spans every phase port it drives
+    driven = PHASE_NETS + CMFB_NETS + ["en_hv"]
+    clk_lo = sah_y(min(sah["ports"][n][1] for n in driven)) - 6.0
+    clk_hi = sah_y(max(sah["ports"][n][2] for n in driven)) + 6.0
+    seq_h = SEQ_AREA_UM2 / SEQ_WIDTH_UM
+    core_h = clk_lo - CHANNEL_UM
+    col_w = max(areas["bias_core"][1] / core_h, SEQ_WIDTH_UM,
+                areas["clkgen"][1] / (sah_h - clk_lo - CHANNEL_UM - seq_h))
+    clk_h = max(areas["clkgen"][1] / col_w, clk_hi - clk_lo)
+    core_w = areas["bias_core"][1] / core_h
 
-    n_top = max(sah["ports"][n][2] for n in ("inn", "ytn"))
-    clk_h = top - n_top - 5.0
-    clk_w = areas["clkgen"][1] / clk_h
-    width = x_clk + clk_w + EDGE_UM
-
-    # bias under the integrators, tall enough for its 5 pF; sequencer under clkgen
-    bias_w = x_int2 + w2 - EDGE_UM
-    bias_h = max(areas["bias"][1] / bias_w, BIAS_MIN_H_UM)
-    y_core = EDGE_UM + bias_h + CHANNEL_LOW_UM
+    # detector: the macro's right column, at the core row's height
+    x_det = x_col + col_w + CHANNEL_UM
+    det_w = areas["bias_det"][1] / sah_h
+    width = x_det + det_w + EDGE_UM
     height = y_core + sah_h + 2 * CHANNEL_UM
 
     blocks = {}
-    b = blocks["bias"] = Block("bias", EDGE_UM, EDGE_UM, bias_w, bias_h)
     b1 = blocks["int1"] = Block("int1", EDGE_UM, y_core, w1, sah_h)
     b2 = blocks["int2"] = Block("int2", x_int2, y_core, w2, sah_h)
     bs = blocks["sah"] = Block("sah", x_sah, y_core, sah_w, sah_h)
-    bc = blocks["clkgen"] = Block("clkgen", x_clk, y_core + sah_y(top) - clk_h, clk_w, clk_h)
-    seq_h = SEQ_AREA_UM2 / SEQ_WIDTH_UM
-    bq = blocks["seq"] = Block("seq", x_clk + clk_w - SEQ_WIDTH_UM, bc.y - CHANNEL_UM - seq_h,
-                               SEQ_WIDTH_UM, seq_h)
+    bc = blocks["clkgen"] = Block("clkgen", x_col, y_core + clk_lo, col_w, clk_h)
+    bq = blocks["seq"] = Block("seq", x_col, bc.y + bc.h + CHANNEL_UM, SEQ_WIDTH_UM, seq_h)
+    b = blocks["bias_core"] = Block("bias_core", x_col, y_core, core_w, core_h)
+    bd = blocks["bias_det"] = Block("bias_det", x_det, y_core, det_w, sah_h)
 
     # sah: the drawn ports (M4 spines or track labels)
     for net, (x, y1, y2) in sah["ports"].items():
@@ -251,7 +280,7 @@ def build(cells, sah):
             continue
         bs.pin(net, x - left, sah_y(y1), sah_y(y2))
 
-    # integrators: resistor heads and the OTA at the bottom, next to the bias strip
+    # integrators: resistor heads and the OTA at the bottom, next to the low channel
     for blk, inp, inn in ((b1, "xp", "xn"), (b2, "u1p", "u1n")):
         blk.pin(inp, 0.0, 12.0)
         blk.pin(inn, 0.0, 16.0)
@@ -260,41 +289,39 @@ def build(cells, sah):
         blk.pin("up", blk.w, 12.0)
         blk.pin("un", blk.w, 16.0)
         blk.pin("ota", 0.80 * blk.w, 0.0)
-    # int2's outputs leave on its right edge at sah's u2 ports
+    # int2's outputs leave on its right edge at sah's u2 ports, which sit side by side
     b2.pin("up", b2.w, bs.pins["inp"][1] - b2.y)
-    b2.pin("un", b2.w, 16.0)
+    b2.pin("un", b2.w, bs.pins["inn"][1] - b2.y + PITCH_UM)
 
-    # bias: outputs on its top edge under the blocks they feed
-    b.pin("vcm", b2.x + 0.8 * b2.w - b.x, b.h)
-    b.pin("ibn_i1", b1.x + 0.8 * b1.w - b.x, b.h)
-    b.pin("ibn_i2", b2.x + 0.8 * b2.w - b.x, b.h)
-    b.pin("ibn_sh", bs.x - 8.0 - b.x, b.h)
-    b.pin("en_hv", b2.x + 0.9 * b2.w - b.x, b.h)
-    b.pin("bias_ok", b.w, b.h - 5.0)
+    # clkgen: its driver column on the left edge, each net at its sah port's height
+    for net in driven:
+        y = 0.5 * (bs.pins[net][1] + bs.pins[net][2])
+        bc.pin(net, 0.0, y - bc.y)
+    bc.pin("rst_hv", 0.0, 2.0)
+    bc.pin("rst_hvb", 0.0, 4.0)
+    bc.pin("clk", 0.7 * bc.w, bc.h)
+    bc.pin("en", 0.7 * bc.w + 4.0, bc.h)
+    bc.pin("int_rst", 0.5 * SEQ_WIDTH_UM, bc.h)
 
-    # clkgen: a driver column on its left edge, the S/H phases in one bus at the switch rows;
-    # CMFB phases and enables leave on its bottom edge
-    phase_nets = ["trkA", "trkAb", "trkA_e", "trkA_eb", "hldA", "hldAb", "hldA_l", "hldA_lb",
-                  "trkB", "trkBb", "trkB_e", "trkB_eb", "hldB", "hldBb", "hldB_l", "hldB_lb"]
-    by_height = sorted(phase_nets, key=lambda n: bs.pins[n][2])
-    for k, net in enumerate(by_height):
-        bc.pin(net, 0.0, 2.0 + PITCH_UM * k)
-    for k, net in enumerate(["p1", "p1b", "p2", "p2b", "en_hv", "rst_hv", "rst_hvb"]):
-        bc.pin(net, 4.0 + PITCH_UM * k, 0.0)
-    bc.pin("clk", 0.5 * bc.w, bc.h)
-    bc.pin("en", 0.5 * bc.w + 12.0, bc.h)
-    bc.pin("int_rst", bq.x + 0.5 * bq.w - bc.x, 0.0)
+    bq.pin("int_rst", 0.5 * bq.w, 0.0)
+    bq.pin("bias_ok", bq.w, 0.5 * bq.h)
+    bq.pin("ready", 0.5 * bq.w, bq.h)
 
-    bq.pin("int_rst", 0.5 * bq.w, bq.h)
-    bq.pin("bias_ok", 0.5 * bq.w, 0.0)
-    bq.pin("ready", bq.w, 0.5 * bq.h)
+    # bias core: outputs on its left edge, over the low channel; the detector abuts it
+    b.pin("vcm", 0.0, 20.0)
+    b.pin("ibn_i1", 0.0, 4.0)
+    b.pin("ibn_i2", 0.0, 8.0)
+    b.pin("ibn_sh", 0.0, 12.0)
+    b.pin("en_hv", 0.0, b.h - 4.0)
+    bd.pin("bias_ok", 0.0, bq.y + 0.5 * bq.h - bd.y)
 
     # macro pins: inputs left, outputs right (to the ADC), digital on top (the core side)
+    low = EDGE_UM + 0.5 * CHANNEL_LOW_UM
     pins = {
         "INP": (0.0, b1.pins["xp"][1]), "INN": (0.0, b1.pins["xn"][1]),
-        "OUTP": (width, y_core + 20.0), "OUTN": (width, y_core + 16.0),
+        "OUTP": (width, low + 2.0), "OUTN": (width, low - 2.0),
         "CLK": (bc.pins["clk"][0], height), "EN": (bc.pins["en"][0], height),
-        "READY": (bc.pins["en"][0] + 12.0, height), "DVDD": (bc.pins["clk"][0] - 16.0, height),
+        "READY": (bq.pins["ready"][0], height), "DVDD": (bc.pins["clk"][0] + 12.0, height),
         "AVDD": (0.3 * width, 0.0), "VSS": (0.5 * width, 0.0),
     }
     return blocks, pins, areas, util_group, (width, height)
@@ -304,11 +331,10 @@ def build(cells, sah):
 
 def routes(blocks, pins):
     """Each net's pins, plus channel corners that keep its tree out of the blocks."""
-    b1, b2, bs, bc, b, bq = (blocks[n] for n in ("int1", "int2", "sah", "clkgen", "bias", "seq"))
-    low = b.y + b.h + 0.5 * CHANNEL_LOW_UM           # channel under the core row
-    loop_x = b2.x + b2.w + 0.5 * CHANNEL_LOOP_UM     # channel int2 | sah
-    right_x = bs.x + bs.w + 0.5 * CHANNEL_UM         # channel sah | clkgen
-    mid_x = b1.x + b1.w + 0.5 * CHANNEL_UM           # channel int1 | int2
+    b1, b2, bs, bc, b, bd, bq = (blocks[n] for n in ("int1", "int2", "sah", "clkgen",
+                                                     "bias_core", "bias_det", "seq"))
+    low = EDGE_UM + 0.5 * CHANNEL_LOW_UM             # channel under the core row
+    right_x = bs.x + bs.w + 0.5 * CHANNEL_UM         # channel sah | clkgen and bias core
 
     def p(blk, net):
         return blk.pins[net]
@@ -317,54 +343,43 @@ def routes(blocks, pins):
         return (x, y, y)
 
     nets = {}
-    for net in ("trkA", "trkAb", "trkA_e", "trkA_eb", "hldA", "hldAb", "hldA_l", "hldA_lb",
-                "trkB", "trkBb", "trkB_e", "trkB_eb", "hldB", "hldBb", "hldB_l", "hldB_lb"):
-        start = p(bc, net)
-        nets[net] = ("phase", [start, p(bs, net)])
+    for net in PHASE_NETS:
+        nets[net] = ("phase", [p(bc, net), p(bs, net)])
 
-    # CMFB phases and the enables: down the clkgen | sah channel, under the core row, up to
-    # the OTAs; sah's own CMFB switches from the bus at the switch rows
-    for net in ("p1", "p1b", "p2", "p2b"):
-        start = p(bc, net)
-        nets[net] = ("cmfb", [start, p(bs, net), pt(start[0], low),
-                              pt(b2.pins["ota"][0], low), p(b2, "ota"),
-                              pt(b1.pins["ota"][0], low), p(b1, "ota")])
-    start = p(bc, "en_hv")
-    nets["en_hv"] = ("enable", [start, p(bs, "en_hv"), pt(start[0], low),
-                                pt(b2.pins["ota"][0], low), p(b2, "ota"),
-                                pt(b1.pins["ota"][0], low), p(b1, "ota"), p(b, "en_hv")])
+    # CMFB phases and the enables: from the driver column into sah, down the sah | clkgen
+    # channel, under the core row to the OTAs
+    otas = [pt(b2.pins["ota"][0], low), p(b2, "ota"), pt(b1.pins["ota"][0], low), p(b1, "ota")]
+    for net in CMFB_NETS:
+        nets[net] = ("cmfb", [p(bc, net), p(bs, net), pt(right_x, low)] + otas)
+    nets["en_hv"] = ("enable", [p(bc, "en_hv"), p(bs, "en_hv"), p(b, "en_hv"),
+                                pt(right_x, low)] + otas)
     for net in ("rst_hv", "rst_hvb"):
-        start = p(bc, net)
-        nets[net] = ("enable", [start, pt(start[0], low),
-                                pt(b2.pins["ota"][0], low), p(b2, "ota"),
-                                pt(b1.pins["ota"][0], low), p(b1, "ota")])
+        nets[net] = ("enable", [p(bc, net), pt(right_x, low)] + otas)
 
     # the loop
     nets["u1p"] = ("loop", [p(b1, "up"), p(b2, "u1p")])
     nets["u1n"] = ("loop", [p(b1, "un"), p(b2, "u1n")])
     nets["u2p"] = ("loop", [p(b2, "up"), p(bs, "inp")])
-    nets["u2n"] = ("loop", [p(b2, "un"), pt(loop_x, b2.pins["un"][1]), pt(loop_x, low),
-                            pt(right_x, low), p(bs, "inn")])
+    nets["u2n"] = ("loop", [p(b2, "un"), p(bs, "inn")])
     nets["ytp"] = ("loop", [p(bs, "ytp"), pt(bs.pins["ytp"][0], low), p(b2, "yp"), p(b1, "yp")])
     nets["ytn"] = ("loop", [p(bs, "ytn"), pt(bs.pins["ytn"][0], low), p(b2, "yn"), p(b1, "yn")])
-    nets["vcm"] = ("bias", [p(b, "vcm"), pt(b2.pins["ota"][0], low), p(b2, "ota"),
-                            pt(b1.pins["ota"][0], low), p(b1, "ota"), pt(loop_x, low),
-                            pt(loop_x, bs.pins["vcm"][1]), p(bs, "vcm")])
-    nets["ibn_i1"] = ("bias", [p(b, "ibn_i1"), p(b1, "ota")])
-    nets["ibn_i2"] = ("bias", [p(b, "ibn_i2"), p(b2, "ota")])
-    nets["ibn_sh"] = ("bias", [p(b, "ibn_sh"), pt(loop_x, low), pt(loop_x, bs.pins["ibn"][1]),
-                               p(bs, "ibn")])
+
+    # bias: from the core's left edge into sah and along the low channel
+    nets["vcm"] = ("bias", [p(b, "vcm"), p(bs, "vcm"), pt(right_x, low)] + otas)
+    nets["ibn_i1"] = ("bias", [p(b, "ibn_i1"), pt(right_x, low), pt(b1.pins["ota"][0], low),
+                               p(b1, "ota")])
+    nets["ibn_i2"] = ("bias", [p(b, "ibn_i2"), pt(right_x, low), pt(b2.pins["ota"][0], low),
+                               p(b2, "ota")])
+    nets["ibn_sh"] = ("bias", [p(b, "ibn_sh"), p(bs, "ibn")])
 
     # pins and the sequencer
     nets["INP"] = ("pin", [pt(*pins["INP"]), p(b1, "xp")])
     nets["INN"] = ("pin", [pt(*pins["INN"]), p(b1, "xn")])
-    nets["OUTP"] = ("pin", [p(bs, "outp"), pt(bs.pins["outp"][0], low), pt(right_x, low),
-                            pt(right_x, pins["OUTP"][1]), pt(*pins["OUTP"])])
-    nets["OUTN"] = ("pin", [p(bs, "outn"), pt(bs.pins["outn"][0], low), pt(right_x, low),
-                            pt(right_x, pins["OUTN"][1]), pt(*pins["OUTN"])])
+    for net, port in (("OUTP", "outp"), ("OUTN", "outn")):
+        nets[net] = ("pin", [p(bs, port), pt(bs.pins[port][0], pins[net][1]),
+                             pt(*pins[net])])
     nets["int_rst"] = ("digital", [p(bq, "int_rst"), p(bc, "int_rst")])
-    nets["bias_ok"] = ("digital", [p(b, "bias_ok"), pt(b.x + b.w, low),
-                                   pt(bq.pins["bias_ok"][0], low), p(bq, "bias_ok")])
+    nets["bias_ok"] = ("digital", [p(bd, "bias_ok"), p(bq, "bias_ok")])
     return nets
 
 
@@ -472,7 +487,7 @@ def plot(path, blocks, pins, nets, size, c, over):
     fig, ax = plt.subplots(figsize=(6.4, 6.4 * height / width), dpi=110)
     ax.add_patch(Rectangle((0, 0), width, height, fill=False, lw=1.2, ec="black"))
     colours = {"int1": "#cfe2f3", "int2": "#d9ead3", "sah": "#f4cccc", "clkgen": "#fff2cc",
-               "bias": "#ead1dc", "seq": "#e0e0e0"}
+               "bias_core": "#ead1dc", "bias_det": "#d5a6bd", "seq": "#e0e0e0"}
     for blk in blocks.values():
         ax.add_patch(Rectangle((blk.x, blk.y), blk.w, blk.h, fc=colours[blk.name], ec="grey"))
         ax.text(blk.x + blk.w / 2, blk.y + blk.h / 2, f"{blk.name}\n{blk.w:.0f} x {blk.h:.0f}",
