@@ -12,7 +12,7 @@
 .csparam tcap={tcap}
 * one 20 kHz period (128 samples) from 40 us after the latest READY
 .csparam tstop={t_en+ready_max+40u+130*ts}
-Vavdd AVDD 0 pwl(0 0 2u {vdd})
+Vavdd AVDD 0 pwl(0 1m 2u {vdd})
 Vdvdd DVDD 0 pwl(0 0 2u {dvdd})
 Ven en_src 0 pwl(0 0 {t_en} 0 {t_en+0.5n} {dvdd})
 

@@ -3,11 +3,11 @@ selaaf brown-out bench -- AVDD sags under the AVDD-good falling trip and returns
 * supplies ramp from 0; EN rises at 2.5 us
 * AVDD falls from 40 us over 10 us to vbo (20 mV under the falling trip), stays 5 us, returns in
 * 10 us; --at vbo sets the floor at each corner
-.param t_en=2.5u t_sag=40u vbo=2.78
+.param t_en=2.5u t_sag=40u vbo=2.836
 .csparam t_sag={t_sag}
 .csparam t_back={t_sag+25u}
 .csparam tstop={t_sag+25u+ready_max+25u}
-Vavdd AVDD 0 pwl(0 0 2u {vdd} {t_sag} {vdd} {t_sag+10u} {vbo} {t_sag+15u} {vbo} {t_sag+25u} {vdd})
+Vavdd AVDD 0 pwl(0 1m 2u {vdd} {t_sag} {vdd} {t_sag+10u} {vbo} {t_sag+15u} {vbo} {t_sag+25u} {vdd})
 Vdvdd DVDD 0 pwl(0 0 2u {dvdd})
 Ven en_src 0 pwl(0 0 {t_en} 0 {t_en+0.5n} {dvdd})
 

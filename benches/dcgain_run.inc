@@ -6,7 +6,7 @@
 .csparam tstop={tstep+10u+15*ts}
 
 * supplies ramp from 0; EN rises at 2.5 us
-Vavdd AVDD 0 pwl(0 0 2u {vdd})
+Vavdd AVDD 0 pwl(0 1m 2u {vdd})
 Vdvdd DVDD 0 pwl(0 0 2u {dvdd})
 Ven en_src 0 pwl(0 0 {t_en} 0 {t_en+0.5n} {dvdd})
 

@@ -1,7 +1,9 @@
 * frame_dut.inc -- whole-circuit bench frame without the sequencer's inputs
-* Decks define Vavdd, Vdvdd, en_src and the open-circuit sources srcp/srcn, and raise AVDD and
-* DVDD from 0 in 2 us (with the supplies already up the operating point did not converge at
-* fast; a 0.5 us ramp stopped runs: doc/failures.md). sah comes from signoff's netlist.
+* Decks define Vavdd, Vdvdd, en_src and the open-circuit sources srcp/srcn, and raise AVDD from
+* 1 mV and DVDD from 0 in 2 us (with the supplies already up the operating point did not
+* converge at fast; a 0.5 us ramp stopped runs; from exactly 0 V the operating point at -40 C
+* can give NaN with the bias cell's pnpMPA devices: doc/failures.md). sah comes from signoff's
+* netlist.
 .include cells/clkgen.spice
 .include cells/int1.spice
 .include cells/int2.spice

@@ -5,7 +5,7 @@ selaaf supply bench -- AVDD current: powered down, and active
 .csparam tstop={t_en+ready_max+10u+34*ts}
 
 * AVDD up throughout; DVDD absent from 21 to 35 us; EN rises at 38 us
-Vavdd AVDD 0 pwl(0 0 2u {vdd})
+Vavdd AVDD 0 pwl(0 1m 2u {vdd})
 Vdvdd DVDD 0 pwl(0 0 2u {dvdd} 20u {dvdd} 21u 0 35u 0 36u {dvdd})
 Ven en_src 0 pwl(0 0 {t_en} 0 {t_en+0.5n} {dvdd})
 

@@ -5,7 +5,7 @@
 
 * supplies ramp from 0; EN rises at 2.5 us
 .param t_en=2.5u
-Vavdd AVDD 0 pwl(0 0 2u {vdd})
+Vavdd AVDD 0 pwl(0 1m 2u {vdd})
 Vdvdd DVDD 0 pwl(0 0 2u {dvdd})
 Ven en_src 0 pwl(0 0 {t_en} 0 {t_en+0.5n} {dvdd})
 

@@ -287,3 +287,14 @@ Each failure met while designing: symptom, cause, fix. Newest last.
   longer than signoff's 300-minute time-out allows with margin and than the session.
 - Fix: none yet. Both runs were stopped so that the AVDD-good and floorplan work could run;
   the bands stay pending (alias-bands) with their 0.12 ns figures.
+
+## Whole-circuit runs at -40 C stopped in their operating point (tone_low, slow, by hand, 2026-12-24)
+- Symptom: two of three tone runs at ss, -40 C (AVDD 2.05 and 1.95 V) stopped before their
+  first step: 'Transient op failed, timestep too small', every node NaN; the run at 2.0 V of
+  the same batch ran. The startup bench's AVDD-ramp instance failed the same way at slow.
+- Cause: with AVDD at exactly 0 V at -40 C the operating point gives NaN once the AVDD-good
+  detector's pnpMPA devices are in the bias cell; where in the detector it starts was not found.
+- Fix: the whole-circuit benches (benches/*_run.inc, wakeup, supply, brownout) and the startup
+  bench raise AVDD from 1 mV instead of 0 V; a by-hand copy of the failed deck then passed its
+  operating point (dynamic gmin stepping). Starting the transient with uic instead skipped the
+  operating point but made d_cosim warn of mismatched input counts, so it was not taken.
