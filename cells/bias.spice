@@ -32,10 +32,22 @@ XMST4 st en_b st1 AVDD sg13_hv_pmos w=1u l=0.4u ng=1
 * rests on Vbe and dVbe, not on the bias current. Rc/Rb makes it flat over temperature; the
 * ratio of Ra to Rb and Rc sets its level. Retune by the length of every Ra segment alike.
 * switch wide so its drop stays small against Ra
-XMPS vsw en_b AVDD AVDD sg13_hv_pmos w=8u l=0.4u ng=2
+XMPS vsw sg AVDD AVDD sg13_hv_pmos w=8u l=0.4u ng=2
+* gate RC, about 20 ns, so the legs and the pnp devices are not switched in a few ps
+XRSG en_b sg VSS rppd w=0.5u l=192u b=0
+XCSG sg VSS cap_cmim w=12u l=12u
 * hysteresis: Rh in series while AVDD is low, shorted once good
 XRH vsw vh VSS rppd w=1u l=93u b=0
-XMPH vh det vsw AVDD sg13_hv_pmos w=4u l=0.4u ng=1
+XMPH vh hg vsw AVDD sg13_hv_pmos w=4u l=0.4u ng=1
+* gate RC, about 20 ns: the hysteresis loop regenerates at the trip, so its switch
+* must not step the legs
+XRHG det hg VSS rppd w=0.5u l=192u b=0
+XCHG hg VSS cap_cmim w=12u l=12u
+* off: legs held at VSS; the rppd and pnp devices at zero bias leave them nearly
+* floating, and a few uV of coupling then stalls the step
+XMLOFF1 vh en_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMLOFF2 e1 en_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMLOFF3 y2 en_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 * legs, Ra 0.5 um rppd in eight matched segments each
 XRA1A vh ra1a VSS rppd w=0.5u l=377.3u b=0
 XRA1B ra1a ra1b VSS rppd w=0.5u l=377.3u b=0
@@ -95,6 +107,9 @@ XQ2_21 VSS VSS e2 pnpMPA a=2p p=6u
 XQ2_22 VSS VSS e2 pnpMPA a=2p p=6u
 XQ2_23 VSS VSS e2 pnpMPA a=2p p=6u
 XQ2_24 VSS VSS e2 pnpMPA a=2p p=6u
+* ~100 fF on e1 to match Q2's junctions and Rb on y2, so both inputs settle alike; with
+* Q1's 3 fF alone the pnp stalled the step at -40 C when the legs were switched
+XCE1 e1 VSS cap_cmim w=8u l=8u
 * comparator: e1 against y2, tail from the mirror
 * 800 um^2 pmos pair for offset, small enough to settle in the start-up time;
 * n-well at AVDD for the mirror's headroom when hot
@@ -120,6 +135,9 @@ XMCOFF1 tail en_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMCOFF2 o1 en_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMCOFF3 n2 done_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMCOFF4 d1 en_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+* o1 tied to d1 until done, so the comparator starts from balance, not from the
+* rail its inputs' unequal settling drove it to
+XMEQ o1 done_b d1 VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 * 150 fF holds n2 against det's edge coupled back, so bias_ok does not chatter
 XCN2 n2 VSS cap_cmim w=10u l=10u
 * det high while AVDD is low
@@ -168,4 +186,12 @@ Cw_vcm vcm VSS 5f
 Cw_ibn_i1 ibn_i1 VSS 5f
 Cw_ibn_i2 ibn_i2 VSS 5f
 Cw_ibn_sh ibn_sh VSS 5f
+* The sense legs' long resistor nets and the start-up kick need their wire loads: without
+* them the nodes carry a few fF and the step at the EN edge stalls ('timestep too small').
+Cw_en_b en_b VSS 10f
+Cw_st st VSS 10f
+Cw_vsw vsw VSS 20f
+Cw_vh vh VSS 20f
+Cw_y2 y2 VSS 20f
+Cw_e2 e2 VSS 20f
 .ends bias
