@@ -1,4 +1,8 @@
 bias -- bias cell bench
+* 1e12 ohm from every node to ground: without it the operating point at ss with bcs passives
+* failed on a singular matrix in the off vcm divider (doc/failures.md). It adds up to about
+* 0.1 nA to the off currents below.
+.options rshunt=1e12
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 VD DVDD 0 {dvdd}
 * lvlshift supply, outside the AVDD currents

@@ -298,3 +298,11 @@ Each failure met while designing: symptom, cause, fix. Newest last.
   bench raise AVDD from 1 mV instead of 0 V; a by-hand copy of the failed deck then passed its
   operating point (dynamic gmin stepping). Starting the transient with uic instead skipped the
   operating point but made d_cosim warn of mismatched input counts, so it was not taken.
+
+## The bias bench's operating point failed at ss with bcs passives (bias, crossing ss_bcs, by hand, 2026-12-24)
+- Symptom: 'singular matrix: check node xb.vr3' (then vr1, vr2), gmin and source stepping
+  failed, 'Transient op failed, timestep too small'; the other 20 crossings ran.
+- Cause: the vcm divider's upper nodes sit between its two off switches in the instance whose
+  EN is still low; with the new detector in the cell the operating point no longer found them.
+- Fix: the bench adds 1e12 ohm from every node to ground (.options rshunt, as the whole-circuit
+  frame does); a by-hand copy of the failed deck then passed, and the crossing was rerun.
