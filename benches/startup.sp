@@ -1,4 +1,7 @@
 startup -- bias cell start-up
+* 1e12 ohm from every node to ground: without it the run at sf, -40 C, AVDD 3.0 V stopped with
+* 'timestep too small' at a pnpMPA device near the AVDD-good trip (doc/failures.md).
+.options rshunt=1e12
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 VD DVDD 0 {dvdd}
 * (a) EN rising, AVDD steady

@@ -306,3 +306,12 @@ Each failure met while designing: symptom, cause, fix. Newest last.
   EN is still low; with the new detector in the cell the operating point no longer found them.
 - Fix: the bench adds 1e12 ohm from every node to ground (.options rshunt, as the whole-circuit
   frame does); a by-hand copy of the failed deck then passed, and the crossing was rerun.
+
+## The startup bench stopped near the AVDD-good trip at sf, -40 C (startup, crossing, by hand, 2026-12-24)
+- Symptom: 'Timestep too small; time = 0.000978589 ... trouble with xb.xq1' (a pnpMPA device),
+  while the AVDD ramp of the bench's second instance passed the detector's rising trip; the
+  other 20 crossings ran.
+- Cause: the pnpMPA devices carry picoamperes at -40 C, and the step control stalled on them
+  while the comparator switched.
+- Fix: the bench adds 1e12 ohm from every node to ground (.options rshunt); a by-hand copy
+  with it ran (gmin 1e-10 did too), and the crossing was rerun.
