@@ -1,4 +1,10 @@
 loop_int1 -- int1 OTA loop gain
+* 1e12 ohm from every node to ground and gmin 1e-10: without them the operating point failed at
+* -40 C and at ss with bcs passives once the bias cell held the AVDD-good detector's pnpMPA
+* devices (doc/failures.md); the margins read the same to five digits with them. The nodeset
+* starts the detector in its AVDD-good state, which it holds at every AVDD of the corners.
+.options rshunt=1e12 gmin=1e-10
+.nodeset v(xbias.n2)={vdd} v(xbias.det)=0 v(xbias.good)={vdd} v(xbias.done)={vdd}
 VDD AVDD 0 {vdd}
 VSS VSS 0 0
 Vdvdd DVDD 0 {dvdd}

@@ -315,3 +315,12 @@ Each failure met while designing: symptom, cause, fix. Newest last.
   while the comparator switched.
 - Fix: the bench adds 1e12 ohm from every node to ground (.options rshunt); a by-hand copy
   with it ran (gmin 1e-10 did too), and the crossing was rerun.
+
+## The loop benches' operating point failed at -40 C with the new detector (loop_int1, loop_int2, by hand, 2026-12-24)
+- Symptom: loop_int1 at five crossings (-40 C, and ss with bcs passives) and loop_int2 at slow
+  stopped with 'Transient op failed, timestep too small'; with rshunt alone loop_int2 still
+  failed at slow, and with gmin 1e-10 added loop_int1 failed there instead.
+- Cause: the bias cell in these benches has to find the AVDD-good detector's regenerative
+  state in the operating point, with its pnpMPA devices at picoamperes at -40 C.
+- Fix: both benches add rshunt 1e12, gmin 1e-10 and a nodeset of the detector's good state;
+  all six corner runs then pass with the same margins to five digits as before.
