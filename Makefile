@@ -124,7 +124,7 @@ wakeup-3v6: rtl setup
 AVDD_CONFIG := signoff/avdd.toml
 LOW_CORNERS := slow,ss_hot_bcs,fast
 LOW_VDD     ?= 2.975,2.95,2.925,2.9,2.875,2.85,2.825,2.8,2.775,2.75,2.725,2.7,2.675,2.65,2.625,2.6,2.575,2.55,2.525,2.5
-LOW_CHECK_V ?= 2.6
+LOW_CHECK_V ?= 2.5
 lowest-avdd: rtl setup layout
 	signoff sim $(AVDD_CONFIG) tone_low --corner $(LOW_CORNERS) --at vdd=$(LOW_VDD) -j $(JOBS) --out build/lowavdd/tone
 	signoff sim $(AVDD_CONFIG) alias_low dcgain_low --corner $(LOW_CORNERS) --at vdd=$(LOW_CHECK_V) -j $(JOBS) --out build/lowavdd/check
@@ -136,7 +136,7 @@ wakeup-ss-hot: rtl setup layout
 
 # R3-4: AVDD from 3.0 V to 20 mV under the AVDD-good falling trip and back (BROWN_VBO, from the
 # bias_trip bench at typ): READY falls and the sequence restarts.
-BROWN_VBO   ?= 2.78
+BROWN_VBO   ?= 2.836
 brownout: rtl setup layout
 	signoff sim $(AVDD_CONFIG) brownout --corner typ --at vdd=3.0 --at vbo=$(BROWN_VBO) --out build/avdd/brownout
 
