@@ -324,3 +324,47 @@ Each failure met while designing: symptom, cause, fix. Newest last.
   state in the operating point, with its pnpMPA devices at picoamperes at -40 C.
 - Fix: both benches add rshunt 1e12, gmin 1e-10 and a nodeset of the detector's good state;
   all six corner runs then pass with the same margins to five digits as before.
+
+## The first AVDD-good detector drafts (bias, bias_trip, by hand, 2026-12-24)
+- bias_ok chattered at the trip on a slow ramp: the slow n2 node sat at the next stage's
+  threshold and det's edge kicked it back. Fix: 150 fF on n2 (a Schmitt trigger hurt the
+  operating point and was dropped).
+- The trips moved 9 mV between ramps of 1 and 0.25 mV/us (the first stage's lag). Fix: a smaller
+  gain-stage gate, and bias_trip ramps at 0.04 mV/us through the trips (4x slower moves them
+  under 0.5 mV).
+- Mismatch sigma read 10 mV, then 15 mV with the comparator moved up the legs. Cause: the
+  undegenerated NMOS mirror, then the segments' mismatch. Fix: 0.25 V of rppd degeneration, a
+  wider mirror, the comparator back on e1 and y2: sigma 5.2-5.9 mV.
+- At ss, bcs, 85 C bias_ok was high at 2.7 V: the mirror stack took the pair's headroom. Fix:
+  the pair's n-well at AVDD, a wider mirror.
+- vcm moved 3.3 mV: a new node shared the divider's name vtop. Fix: renamed vsw.
+- Off, the cell drew 48 uA: o1 clamped to AVDD turned the pair on backwards. Fix: o1, d1 and the
+  tail clamped to VSS, n2 held low until start-up is done.
+- bias_ok came 12 us, then 4.65 us (slow) after EN: the big pair gates charged through the
+  legs and o1 started from a rail. Fix: 800 um^2 pair, 2 uA tail, o1 tied to d1 until done:
+  3.11 us.
+- 'timestep too small' at the EN edge (slow sample 15; fs, 85 C, 3.0 V) and at the trip: the
+  legs nearly floated while off, the start-up kick node carried a few fF, the hysteresis switch
+  stepped the legs. Fix: legs clamped to VSS while off, wire loads on en_b, st, vsw, vh, y2, e2,
+  20 ns gate RC on the leg and hysteresis switches, 0.1 pF on e1; all 60 samples and 21
+  crossings then ran.
+
+## Shielding the drawn sah (layout/sah.tcl, sah.toml, 2026-12-24)
+- Magic reported 128 problems and LVS found 16 cap_cmim against 10: TopVia1 drawn at 0.42 um
+  and strips running into the dummy MIMs. Fix: 0.62 um vias, strips kept outside the dummies.
+- DRC M5.f, TM1.b and TV1.d failed: the axis strip 0.3 um from the plates, strip ends at the
+  dummy TopMetal1, vias too near the ends. Fix: 5.2 um between the Cs rows at the axis, strips
+  ending 1 um outside the rows, vias 1 um from the ends.
+- A Metal5 strip alone in the column gap did not lower the coupling (Magic shadows no fringe on
+  the same plane). Fix: TopMetal1 over it; and a VSS Metal5 strip over the axis spines.
+- sah_edges' feed_db read about -80 dB even on the schematic: the hold window drifts without a
+  step. Fix: the bench subtracts a steady hold's drift and prints the raw figure beside it.
+
+## clkgen at the floorplan's loads (clkgen, typ / slow / fast, 2026-12-24)
+- With the first floorplan the S/H edges fell to 0.331-0.342 ns (row >= 0.5 ns) and the CMFB
+  edges rose to 1.48-2.07 ns: the phase nets carry 6.5-11 fF, not 20, and the CMFB nets 85 fF.
+  Fix: longer final drivers and wider CMFB drivers.
+- After sah was re-laid the phase loads moved up to 2.8x, because clkgen's pins sat in a bus
+  and reached the new switch rows through long vertical legs. Fix: clkgen spans sah's ports,
+  each pin at its spine's height; one driver size with cap_cmim trims: 0.575-0.812 ns.
+- The floorplan left out the detector's 25 pnpMPA devices. Fix: their outline is counted.
